@@ -1,0 +1,51 @@
+# orpecgamp
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/orpecgamp.toml
+
+.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp
+
+all: build
+
+include mk/logic.mk
+
+# Whole-channel power-up at typical: chosen code, offset before and after trim, gain
+startup: build
+	signoff sim $(CONFIG) startup --corner typical --samples 0
+
+own-tests: logic-test
+	python3 -m unittest discover -s tests/scripts -v
+
+# signoff run on every configuration that includes limits
+signoff: build
+	@for config in $$(grep -l '^include' $(SIGNOFF_CONFIGS)); do \
+		echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: build own-tests signoff
+
+clean: logic-clean
+	rm -rf build spec
+
+# Recorded runs of the design review, results kept in doc/runs/
+RUNS := build/signoff/orpecgamp.sim.startup/spec/startup
+
+# R2: the same code from an operating point at code 00000 and at 11111
+startup-codes: build
+	mkdir -p build/runs doc/runs
+	signoff sim $(CONFIG) startup --corner typical --samples 0 > build/runs/startup_00000.txt
+	cp $(RUNS)/typical/run.log build/runs/startup_00000.log
+	signoff sim $(CONFIG) startup --corner typical --samples 0 --at init_code_level=1 > build/runs/startup_11111.txt
+	cp $(RUNS)/typical_init_code_level_1.0/run.log build/runs/startup_11111.log
+	{ echo "startup at typical from an operating point at code 00000, then at 11111"; \
+	  python3 scripts/same_code.py build/runs/startup_00000.log build/runs/startup_11111.log \
+	  && echo "result: pass" || echo "result: fail"; } | tee doc/runs/startup_codes.txt
+	grep -q "result: pass" doc/runs/startup_codes.txt
+
+# R5: supply ramp from 0 V with xp and xm at 0 V, fast corner
+startup-ramp: build
+	mkdir -p build/runs doc/runs
+	signoff sim $(CONFIG) startup --corner fast --samples 0 --at ramp=1 > build/runs/startup_ramp.txt
+	{ echo "startup at fast from a 20 us supply ramp, every node from 0 V"; \
+	  grep -E "^row" build/runs/startup_ramp.txt; \
+	  ! grep -qE "^row .*(missed|not measured)" build/runs/startup_ramp.txt \
+	  && echo "result: pass" || echo "result: fail"; } | tee doc/runs/startup_ramp.txt
+	grep -q "result: pass" doc/runs/startup_ramp.txt

@@ -1,0 +1,103 @@
+* Pseudo-resistor, off-switch and low-corner bench of the feedback block
+.include circuits/feedback.spice
+
+* Teraohm nodes need gmin well below the default, and abstol near the OSDI current noise.
+.options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-9
+.param vcm_level=0.38
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm_level}
+
+* block in normal mode, xm held at vcm, out driven
+vrun run 0 {vdd}
+vsettle settle 0 0
+vrst rst_out 0 0
+vinp inp 0 {vcm_level}
+vinn inn 0 {vcm_level}
+vxp xp 0 {vcm_level}
+vxm xm 0 {vcm_level}
+vout out 0 dc {vcm_level} ac 1
+xblock vdd vss inp inn vcm out xp xm run settle rst_out feedback
+
+* feedback pseudo-resistor alone, gate and well at the midpoint as in the block
+vpr_a pr_a 0 {vcm_level}
+vpr_b pr_b 0 dc {vcm_level} ac 1
+vpr_mid pr_mid 0 dc {vcm_level} ac 0.5
+xpr pr_a pr_b pr_mid pr_mid vss feedback_pseudores
+
+* input pseudo-resistor alone
+vin_a in_a 0 dc {vcm_level} ac 1
+xprin in_a vcm vcm vcm vss feedback_pseudores
+
+* S_m alone, off, with its body on the fb side
+vsw_a sw_a 0 dc {vcm_level} ac 1
+vsw_b sw_b 0 {vcm_level}
+xsw sw_a sw_b vss sw_b vdd vss feedback_inswitch
+
+.control
+set noaskquit
+
+* levels, kept as variables because vectors stay in their own plot
+op
+let level = v(vcm)
+let above = level + 0.1
+let below = level - 0.1
+let half_above = level + 0.05
+let half_below = level - 0.05
+set level = $&level
+set above = $&above
+set below = $&below
+set half_above = $&half_above
+set half_below = $&half_below
+
+* small-signal conductance at 0 V
+ac lin 1 1e-6 1e-6
+let g_block = real(i(vxm))
+let g_pr = real(i(vpr_a))
+let g_sw = -real(i(vsw_a))
+let pr_tohm_0 = 1e-12 / g_pr
+let pr_in_tohm_0 = -1e-12 / real(i(vin_a))
+let xm_tohm_0 = 1e-12 / g_block
+let sw_off_ps = 1e12 * g_sw
+let sw_off_ratio = g_pr / g_sw
+print pr_tohm_0 pr_in_tohm_0 xm_tohm_0 sw_off_ps sw_off_ratio
+set g_block = $&g_block
+
+* feedback capacitance at mid band
+ac lin 1 10 10
+let cf_ff = 1e15 * imag(i(vxm)) / (2 * pi * 10)
+let f_low_est_hz = $g_block / (2 * pi * cf_ff * 1e-15)
+print cf_ff f_low_est_hz
+
+* 0.1 V across, the midpoint following
+alter vout dc = $above
+alter vpr_b dc = $above
+alter vpr_mid dc = $half_above
+op
+ac lin 1 1e-6 1e-6
+let pr_tohm_p100 = 1e-12 / real(i(vpr_a))
+let xm_tohm_p100 = 1e-12 / real(i(vxm))
+print pr_tohm_p100 xm_tohm_p100
+
+alter vout dc = $below
+alter vpr_b dc = $below
+alter vpr_mid dc = $half_below
+op
+ac lin 1 1e-6 1e-6
+let pr_tohm_m100 = 1e-12 / real(i(vpr_a))
+let xm_tohm_m100 = 1e-12 / real(i(vxm))
+print pr_tohm_m100 xm_tohm_m100
+
+* same conductance with gmin a hundred times lower
+alter vout dc = $level
+alter vpr_b dc = $level
+alter vpr_mid dc = $level
+option gmin=1e-17
+op
+ac lin 1 1e-6 1e-6
+let gmin_shift_pct = 100 * abs(real(i(vxm)) / $g_block - 1)
+print gmin_shift_pct
+.endc
+
+.end

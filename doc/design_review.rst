@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was read in independent passes, each looking for one kind of failure, and later
+by a second pass over the plan and the specification. Each fault that held is listed here
+with its failing case, the fix, and the test or run that covers it. A bench figure runs in
+CI through ``signoff run``. A recorded run is a make target whose last result is kept in
+``doc/runs/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A thin-oxide input pair leaks picoamperes of gate current into the pseudo-resistors,
+       which sets f_low near 100 Hz and adds shot noise above 5 uVrms.
+     - Blocks band_low, gain, noise
+     - The pair is sg13_hv_pmos, listed as a departure in the datasheet.
+     - ``ac`` prints the gate current of one input device (``ig_input_pa``) at every corner,
+       ``ac`` and ``noise`` rows at fast.
+   * - R2
+     - The t = 0 operating point was taken in normal mode at code 00000, so the search
+       cleared every bit.
+     - Blocks dc_error
+     - Every control's zero level is the trim state, and S_p and S_m hold xp and xm at vcm
+       through the search.
+     - ``dc_error`` row at five seeds, recorded run ``make startup-codes`` (operating point
+       at code 00000 and at 11111 must give the same code).
+   * - R3
+     - A strobe on the edge that loads the next trial registers the previous comparison.
+     - Blocks dc_error, trim_cycles
+     - Strobe on the falling edge inside cycle 4, register on the next rising edge.
+     - Logic testbench ``make logic-test`` checks each bit against the sign at its own
+       strobe, ``trim_cycles`` row.
+   * - R4
+     - Closing the loop with the residual on xm steps out by about 100 times the residual.
+     - Blocks a budget
+     - One settle cycle as a unity follower before normal mode.
+     - ``startup`` prints out - vcm at 1, 10 and 100 ms after normal mode begins.
+   * - R5
+     - The search cannot trim leakage that takes tens of seconds to build up.
+     - Blocks dc_error on silicon
+     - No such claim is made. The switches preset xp and xm, and leakage has its own budget.
+     - Recorded run ``make startup-ramp`` (supply ramp, xp and xm from 0 V, fast corner).
+   * - R6
+     - Noise and current budgets missed the loads, mirrors and the DAC's common-mode current.
+     - Blocks noise, supply
+     - Budget lines added, and the noise bench prints each device's share.
+     - ``noise`` log lists every device's share, ``supply`` row.
+   * - R7
+     - One pseudo-resistor element gives about 1.4 % HD3 at slow.
+     - Blocks thd
+     - Four series elements with gate and well at the midpoint of fb and vcm, so the
+       element conducts as an odd sinh of the swing.
+     - ``thd`` row at slow and fast.
+   * - R8
+     - The startup bench with a 10 Hz tone took about 27 minutes.
+     - Blocks CI
+     - The clock stops after done, and a 100 Hz tone is measured over three periods.
+     - Run time of one startup run at typical is in the README.
+   * - R9
+     - The search can leave a whole step, and a 1.2 mV step leaves little of 1.5 mV.
+     - Minor
+     - LSB of 0.7 to 1.0 mV at every corner.
+     - ``trim`` prints ``lsb_mv`` and ``mid_step_lsb``, ``trim_reach`` row.
+   * - R10
+     - Off switches on xp and xm can leak as much as the pseudo-resistor conducts.
+     - Blocks band_low at fast
+     - S_p and S_m are thick-oxide NMOS in their own p-well, with the gate at vss and
+       the body on the far terminal.
+     - ``switch_leakage`` row (``feedback_pr``, fast), ``band_low`` row at fast.
+   * - R11
+     - Headroom of the thick-oxide pair at slow, 1.08 V.
+     - Checked
+     - vcm is 0.38 V. The pair is four 400/1 um devices, which need 0.59 V of Vsg at slow.
+     - ``thd`` at slow, and every row at slow.
+   * - S1
+     - The settle follower sees about 24 pF, so mirror poles near 100 kHz would leave it
+       20 to 30 degrees of phase margin, and no bench checked it.
+     - Blocks dc_error
+     - The loop bench runs the settle state too, at every corner, against the same
+       60 degree limit. The PMOS mirror was shrunk to keep its pole high.
+     - ``stability_settle`` row (``loop.phase_margin_settle_deg``).
+   * - S2
+     - Every binding row can pass on a schematic core while an extracted core adds
+       capacitance to Cf and misses the gain limit.
+     - Blocks every binding row
+     - The core's configuration of kind analog must run every binding row's channel bench
+       with the extracted core in place, at the same corners, seeds and limits.
+     - Not built yet, listed in ``signoff/pending`` (``core_analog_config``).
+   * - S3
+     - Well leakage of the pseudo-resistors to the substrate was missing from the netlist,
+       so dc_error could pass while silicon misses it.
+     - Blocks dc_error on silicon
+     - No well sits on xp, xm or inside the feedback chain. Each well on a high-impedance
+       node carries the kit's n-well to substrate junction of its estimated area.
+     - ``dc_error`` row at fast (70 C) with the junctions in the netlist.
