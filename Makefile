@@ -46,6 +46,7 @@ startup-ramp: build
 	signoff sim $(CONFIG) startup --corner fast --samples 0 --at ramp=1 > build/runs/startup_ramp.txt
 	{ echo "startup at fast from a 20 us supply ramp, every node from 0 V"; \
 	  grep -E "^row" build/runs/startup_ramp.txt; \
+	  grep -oE " (code|dc_error_mv|offset_before_mv|gain_db)=[^ ,]*" build/runs/startup_ramp.txt; \
 	  ! grep -qE "^row .*(missed|not measured)" build/runs/startup_ramp.txt \
 	  && echo "result: pass" || echo "result: fail"; } | tee doc/runs/startup_ramp.txt
 	grep -q "result: pass" doc/runs/startup_ramp.txt

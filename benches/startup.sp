@@ -121,6 +121,7 @@ set chosen1 = $&bit1
 let bit0 = b0 gt half
 set chosen0 = $&bit0
 alterparam sel = 0
+alterparam ramp = 0
 alterparam settle_par = 1
 alterparam c4_par = 1
 alterparam c3_par = 0

@@ -16,25 +16,30 @@ orpecgamp is a single-lead ECG input channel for a wearable patch chip on IHP SG
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with the kit's junction areas and estimated wire loads), none from an extracted layout. The runs are `signoff run signoff/orpecgamp.toml` on this tree (the last one before this commit), whose logs land in `build/signoff/orpecgamp/spec/`. Mismatch rows use the kit's mismatch models with fixed seeds.
+Every figure below comes from the schematic (SPICE netlists with the kit's junction areas and estimated wire loads), none from an extracted layout. The figures come from one `signoff run signoff/orpecgamp.toml` on this tree, whose logs land in `build/signoff/orpecgamp/spec/`. Its verdict was SIGNOFF OPEN, with the two misses below on the pending list. Mismatch rows use the kit's mismatch models with fixed seeds.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| gain at 10 Hz (`ac`) | 39.0 to 40.5 dB | 39.91 | 39.90 | 39.84 | met |
-| f_low (`ac`) | at most 1 Hz | 0.0072 | 0.0018 | 0.25 | met |
-| f_high (`ac`) | at least 1 kHz | 20.7 kHz | see log | see log | met |
-| input noise 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 4.19 | 4.2 | 5.005 | missed at fast |
-| DC error after trim (`startup`, 5 seeds) | at most 1.5 mV | see log | 2.85 (seed 2) | see log | missed at slow |
-| trim reach (`trim`, 8 seeds) | at most 1.0 mV | see log | see log | see log | met |
-| THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.12 | see log | see log | met |
-| supply current (`supply`) | at most 12 uA | 7.6 | | | met |
-| CMRR at 50 Hz (`cmrr`, 5 seeds, stretch) | at least 70 dB | 82.7 worst | | | met |
-| gain after own trim (`startup`) | 39.0 to 40.5 dB | 39.90 | 39.89 | see log | met |
+| gain at 10 Hz (`ac`) | 39.0 to 40.5 dB | 39.91 | 39.89 | 39.85 | met |
+| f_low (`ac`) | at most 1 Hz | 0.0072 | 0.0016 | 0.27 | met |
+| f_high (`ac`) | at least 1 kHz | 20.7 kHz | 21.5 kHz | 18.4 kHz | met |
+| input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 4.42 | 4.19 | 5.005 | missed at fast |
+| DC error after trim (`startup`, worst of 5 seeds) | at most 1.5 mV | 0.84 | 2.85 | 0.97 | missed at slow |
+| trim reach (`trim`, worst of 8 seeds) | at most 1.0 mV | 0.36 | 0.36 | 0.43 | met |
+| THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.12 | 0.08 | 0.41 | met |
+| supply current (`supply`) | at most 12 uA | 7.58 | | | met |
+| CMRR at 50 Hz (`cmrr`, worst of 5 seeds, stretch) | at least 70 dB | 85.6 | | | met |
+| gain after own trim (`startup`) | 39.0 to 40.5 dB | 39.90 | 39.89 | 39.84 | met |
 | trim cycles (`startup`) | exactly 20 | 20 | 20 | 20 | met |
-| phase margin, normal mode (`loop`) | at least 60 deg | 88.4 | 88.7 | see log | met |
-| phase margin, settle follower (`loop`) | at least 60 deg | 68.6 | 63.4 | see log | met |
+| offset before trim (`startup`, worst of 5 seeds, stretch) | reported | 0.98 mV | 0.92 mV | 1.15 mV | |
+| phase margin, normal mode (`loop`) | at least 60 deg | 88.4 | 88.7 | 88.8 | met |
+| phase margin, settle follower (`loop`) | at least 60 deg | 68.6 | 63.4 | 66.9 | met |
+| latch decisions at +-1 mV (`latch_decide`) | no error | 0 | 0 | 0 | met |
+| pseudo-resistor over off-switch conductance (`feedback_pr`) | at least 10 at fast | | | 27.8 | met |
 
-One startup run at typical takes about 30 s of one core (startup deck, clock stopped after `done`, 100 ms after normal mode begins, then a 1e4 s DC run).
+The code chosen at typical is 01111, and the trim step is 0.80 mV at the input (`trim`, typical, no mismatch). The output stays within 0.35 mV of vcm over the first 10 ms of normal mode at every corner, and at fast it has moved to 1.07 mV after 100 ms as leakage builds up across the pseudo-resistors.
+
+One startup run at typical takes about 30 s of one core: the search with the clock stopped after `done`, 100 ms of normal mode with the tone, and a 1e4 s run that finds the DC point. The whole `signoff run` took 3 min 46 s on 8 cores.
 
 ## Departures from an all-sg13_lv OTA, at 1.2 V
 

@@ -3,3 +3,16 @@
 The first cut read 7.4 uVrms from 1 Hz to 500 Hz at typical. The noise log put 4.9 uVrms on the PMOS mirror T5 and T7 (sg13_lv_pmos 20/8 um near weak inversion) and 4.8 uVrms on the four NMOS loads and mirrors.
 
 Fix: T5 and T7 run in strong inversion at 6/24 um, so their gm is about a third of the pair's, and the NMOS loads and mirrors grew to 80/16 um. A larger T5 and T7 (10/40 um) read 3.9 uVrms but put their pole low enough that the settle follower had 59.6 degrees of phase margin, so 6/24 um was kept (4.4 uVrms at typical, 4.9 at fast). With T7 in strong inversion the PMOS cascode bias had to drop T7 out of triode, otherwise the cascodes T9 and T5c showed up as the largest noise sources. The cascode bias diodes went from 1/10 to 0.5/20 um.
+
+## Attempts at the fast corner
+
+The noise row still misses at fast by a hair. These attempts were run by hand on the channel's noise and loop benches (schematic, nominal):
+
+| T5 T7 | loads and mirrors | noise at fast | settle phase margin at slow |
+|---|---|---|---|
+| 6/24 um | 80/16 um | 4.95 uVrms (5.005 in `signoff run`, with the kit's passive corners) | 60.4 deg (63.4 in `signoff run`) |
+| 6/30 um | 80/16 um | 4.70 uVrms | 57.1 deg |
+| 6/30 um | 60/16 um | 4.81 uVrms | 59.4 deg |
+| 4/28 um | 80/16 um | 4.93 uVrms, with T7 out of saturation at slow | 58.8 deg |
+
+The first row is kept. The next step is to move the mirror pole without adding area, for example with a faster PMOS mirror stage, or to widen the margin on the phase side so the second row can be used.
