@@ -2,7 +2,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/orpecgamp.toml
 
-.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp
+.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom
 
 all: build
 
@@ -50,3 +50,11 @@ startup-ramp: build
 	  ! grep -qE "^row .*(missed|not measured)" build/runs/startup_ramp.txt \
 	  && echo "result: pass" || echo "result: fail"; } | tee doc/runs/startup_ramp.txt
 	grep -q "result: pass" doc/runs/startup_ramp.txt
+
+# R6 and R11: saturation margins at slow, codes 0, 16 and 31, out = vcm +- 0.1 V
+headroom: build
+	mkdir -p build/runs doc/runs
+	signoff sim $(CONFIG) headroom --corner slow --schematic > build/runs/headroom.txt
+	{ echo "OTA at slow, 1.08 V, 0 C, inputs at vcm = 0.38 V"; \
+	  grep -E "^code " build/signoff/orpecgamp.sim.headroom/spec/headroom/slow/run.log; } | tee doc/runs/headroom.txt
+	test $$(grep -c "^code " doc/runs/headroom.txt) -eq 9

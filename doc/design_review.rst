@@ -51,7 +51,8 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - Noise and current budgets missed the loads, mirrors and the DAC's common-mode current.
      - Blocks noise, supply
      - Budget lines added, and the noise bench prints each device's share.
-     - ``noise`` log lists every device's share, ``supply`` row.
+     - ``noise`` log lists every device's share, ``supply`` row, recorded run ``make headroom``
+       (vds - vdsat of T7 and T8 at slow, codes 0, 16 and 31).
    * - R7
      - One pseudo-resistor element gives about 1.4 % HD3 at slow.
      - Blocks thd
@@ -78,7 +79,8 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - Headroom of the thick-oxide pair at slow, 1.08 V.
      - Checked
      - vcm is 0.38 V. The pair is four 400/1 um devices, which need 0.59 V of Vsg at slow.
-     - ``thd`` at slow, and every row at slow.
+     - Recorded run ``make headroom`` (vds - vdsat of the tail, the pair, T8 and T10 at slow,
+       out = vcm +- 0.1 V), ``thd`` row at slow.
    * - S1
      - The settle follower sees about 24 pF, so mirror poles near 100 kHz would leave it
        20 to 30 degrees of phase margin, and no bench checked it.
