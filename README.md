@@ -61,6 +61,7 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
 | `make startup-codes` | recorded run for design review R2, result in `doc/runs/startup_codes.txt` |
 | `make startup-ramp` | recorded run for design review R5, result in `doc/runs/startup_ramp.txt` |
+| `make headroom` | recorded run for design review R6 and R11, saturation margins at slow in `doc/runs/headroom.txt` |
 
 ## Layout of the tree
 
