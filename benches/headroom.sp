@@ -30,7 +30,7 @@ foreach c 0 16 31
     op
     let tail = @n.xcore.xota.xt11a.nsg13_lv_pmos[vds] - @n.xcore.xota.xt11a.nsg13_lv_pmos[vdss]
     let pair = @n.xcore.xota.xt3a.nsg13_hv_pmos[vds] - @n.xcore.xota.xt3a.nsg13_hv_pmos[vdss]
-    let t7 = @n.xcore.xota.xt7.nsg13_lv_pmos[vds] - @n.xcore.xota.xt7.nsg13_lv_pmos[vdss]
+    let t7 = @n.xcore.xota.xt7.nsg13_hv_pmos[vds] - @n.xcore.xota.xt7.nsg13_hv_pmos[vdss]
     let t8 = @n.xcore.xota.xt8.nsg13_hv_nmos[vds] - @n.xcore.xota.xt8.nsg13_hv_nmos[vdss]
     let t9 = @n.xcore.xota.xt9.nsg13_lv_pmos[vds] - @n.xcore.xota.xt9.nsg13_lv_pmos[vdss]
     let t10 = @n.xcore.xota.xt10.nsg13_hv_nmos[vds] - @n.xcore.xota.xt10.nsg13_hv_nmos[vdss]

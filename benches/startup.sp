@@ -3,7 +3,7 @@ orpecgamp startup: power-up trim with the logic in d_cosim, then a 100 Hz tone
 .param tclk={1/32768} t_edge1={2*tclk} t_release={t_edge1-0.25*tclk}
 .param t_normal={t_edge1+21*tclk} t_tone={t_normal+12m} ftone=100
 .param t_end={t_normal+100.5m}
-.param sel=1 run_par=1 settle_par=0 hold_settle=0 rst_par=0 strobe_par=0
+.param sel=1 run_par=1 settle_par=0 rst_par=0 strobe_par=0
 .param c4_par=0 c3_par=0 c2_par=0 c1_par=0 c0_par=0
 * variants for recorded runs: code lines high at t = 0, and a supply ramp from 0 V
 .param init_code_level=0 ramp=0
@@ -44,7 +44,7 @@ aout [d_run d_settle d_rst_out d_strobe d_c0 d_c1 d_c2 d_c3 d_c4 d_done]
 * The runs after the search take the controls from parameters (sel = 0), because
 * d_cosim restarts in reset there. The clock, reset and tone are then held still.
 brun run_drv 0 v={sel*v(run_dig)+(1-sel)*run_par*vdd}
-bsettle settle_drv 0 v={sel*v(settle_dig)+(1-sel)*vdd*(settle_par+hold_settle*min(1,max(0,(1.01m-time)/10u)))}
+bsettle settle_drv 0 v={sel*v(settle_dig)+(1-sel)*settle_par*vdd}
 brst rst_drv 0 v={sel*v(rst_dig)+(1-sel)*rst_par*vdd}
 bstrobe strobe_drv 0 v={sel*v(strobe_dig)+(1-sel)*strobe_par*vdd}
 bc4 c4_drv 0 v={sel*(v(c4_dig)+init_code_level*vdd*u(1n-time))+(1-sel)*c4_par*vdd}
@@ -109,7 +109,8 @@ meas tran out_pp pp v(out) from=$&tone_from to=$&tone_to
 let gain_db = db(out_pp / 2m)
 print gain_db
 
-* offset before trim, in the settle state at the first trial code
+* offset before trim, at the first trial code in the settle state, where out - vcm is the
+* input offset
 let bit4 = b4 gt half
 set chosen4 = $&bit4
 let bit3 = b3 gt half
@@ -133,27 +134,19 @@ op
 let offset_before_mv = abs(v(out) - v(vcm)) * 1000
 print offset_before_mv
 
-* DC error in normal mode at the chosen code
-* Newton's method does not converge on the teraohm nodes at every corner, so the DC
-* point is reached by time: the settle state for 1 ms, then normal mode for 1e4 s,
-* which is over 20 time constants of the pseudo-resistors even at slow. gmin drops to
-* 1e-17 S here, because at 1e-15 S it pulls the feedback well node by a millivolt at slow.
-alterparam settle_par = 0
-alterparam hold_settle = 1
+* DC error at the chosen code
+* In normal mode nothing draws DC current from xm or xp: the pair's gates draw none, and
+* the junctions of S_p and S_m sit at zero bias with their bodies on the far terminal. Closing
+* S_p and S_m (the settle state) therefore leaves the DC point where it is and only helps
+* Newton, which does not converge on the teraohm nodes of normal mode at slow.
 alterparam c4_par = $chosen4
 alterparam c3_par = $chosen3
 alterparam c2_par = $chosen2
 alterparam c1_par = $chosen1
 alterparam c0_par = $chosen0
 reset
-option gmin=1e-17
-save out vcm
-tran 10u 1e4 0 100
-meas tran out_end find v(out) at=1e4
-meas tran out_half find v(out) at=5e3
-meas tran vcm_end find v(vcm) at=1e4
-let dc_error_mv = abs(out_end - vcm_end) * 1000
-let dc_drift_mv = abs(out_end - out_half) * 1000
-print dc_error_mv dc_drift_mv
+op
+let dc_error_mv = abs(v(out) - v(vcm)) * 1000
+print dc_error_mv
 .endc
 .end

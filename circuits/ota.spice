@@ -32,15 +32,15 @@ XT6c p5c ncas n6 vss sg13_hv_nmos w=20u l=2u ng=2           $ gm/gds above 100 a
 XT10 out ncas n8 vss sg13_hv_nmos w=20u l=2u ng=2           $ as T6c
 
 * PMOS mirror, T5 gate from the cascode drain so T5 and T7 see the same Vsd
-XT5 n5 p5c vdd vdd sg13_lv_pmos w=6u l=24u ng=1             $ strong inversion, gm a third of the pair's
+XT5 n5 p5c vdd vdd sg13_hv_pmos w=120u l=8u ng=1            $ thick oxide, W/L = 15 keeps Vsg at 0.78 V at slow
 XT5c p5c ib_casc n5 vdd sg13_lv_pmos w=10u l=1u ng=1
-XT7 n7 p5c vdd vdd sg13_lv_pmos w=6u l=24u ng=1             $ as T5
+XT7 n7 p5c vdd vdd sg13_hv_pmos w=120u l=8u ng=1            $ as T5
 XT9 out ib_casc n7 vdd sg13_lv_pmos w=10u l=1u ng=1         $ as T5c
 
 * cascode bias
-* Long narrow diodes run at a higher current density than the cascodes, so T7 and T8 sit
-* 30 to 70 mV above Vdsat at every corner.
+* Long narrow diodes run at a higher current density than the cascodes. T8 sits 25 to
+* 40 mV above Vdsat at every corner, and the thick-oxide T7 more than 0.25 V.
 XT17 ib_casc ib_casc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1  $ takes ib_casc = 0.3 uA
 XT12 ncas ib_casc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1     $ copy of ib_casc for the NMOS side
-XT15 ncas ncas vss vss sg13_hv_nmos w=0.5u l=4u ng=1         $ thick oxide, tracks T10
+XT15 ncas ncas vss vss sg13_hv_nmos w=0.5u l=4.5u ng=1       $ thick oxide, tracks T10
 .ends ota

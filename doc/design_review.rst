@@ -86,7 +86,8 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        20 to 30 degrees of phase margin, and no bench checked it.
      - Blocks dc_error
      - The loop bench runs the settle state too, at every corner, against the same
-       60 degree limit. The PMOS mirror was shrunk to keep its pole high.
+       60 degree limit. The PMOS mirror is thick oxide, which keeps its pole high at low
+       1/f noise.
      - ``stability_settle`` row (``loop.phase_margin_settle_deg``).
    * - S2
      - Every binding row can pass on a schematic core while an extracted core adds

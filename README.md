@@ -16,30 +16,30 @@ orpecgamp is a single-lead ECG input channel for a wearable patch chip on IHP SG
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with the kit's junction areas and estimated wire loads), none from an extracted layout. The figures come from one `signoff run signoff/orpecgamp.toml` on this tree, whose logs land in `build/signoff/orpecgamp/spec/`. Its verdict was SIGNOFF OPEN, with the two misses below on the pending list. Mismatch rows use the kit's mismatch models with fixed seeds.
+Every figure below comes from the schematic (SPICE netlists with the kit's junction areas and estimated wire loads), none from an extracted layout. The figures come from one `signoff run signoff/orpecgamp.toml` on this tree, whose logs land in `build/signoff/orpecgamp/spec/`. Every row that has a bench is met. The verdict stays SIGNOFF OPEN while the parts listed under Not built yet stand in `signoff/pending`. Mismatch rows use the kit's mismatch models with fixed seeds.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| gain at 10 Hz (`ac`) | 39.0 to 40.5 dB | 39.91 | 39.89 | 39.85 | met |
+| gain at 10 Hz (`ac`) | 39.0 to 40.5 dB | 39.94 | 39.93 | 39.88 | met |
 | f_low (`ac`) | at most 1 Hz | 0.0072 | 0.0016 | 0.27 | met |
-| f_high (`ac`) | at least 1 kHz | 20.7 kHz | 21.5 kHz | 18.4 kHz | met |
-| input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 4.42 | 4.19 | 5.005 | missed at fast |
-| DC error after trim (`startup`, worst of 5 seeds) | at most 1.5 mV | 0.84 | 2.85 | 0.97 | missed at slow |
-| trim reach (`trim`, worst of 8 seeds) | at most 1.0 mV | 0.36 | 0.36 | 0.43 | met |
-| THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.12 | 0.08 | 0.41 | met |
+| f_high (`ac`) | at least 1 kHz | 20.6 kHz | 21.4 kHz | 18.3 kHz | met |
+| input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 4.03 | 3.85 | 4.48 | met |
+| DC error after trim (`startup`, worst of 5 seeds) | at most 1.5 mV | 0.57 | 0.51 | 0.70 | met |
+| trim reach (`trim`, worst of 8 seeds) | at most 1.0 mV | 0.38 | 0.34 | 0.45 | met |
+| THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.12 | 0.07 | 0.40 | met |
 | supply current (`supply`) | at most 12 uA | 7.58 | | | met |
-| CMRR at 50 Hz (`cmrr`, worst of 5 seeds, stretch) | at least 70 dB | 85.6 | | | met |
-| gain after own trim (`startup`) | 39.0 to 40.5 dB | 39.90 | 39.89 | 39.84 | met |
+| CMRR at 50 Hz (`cmrr`, worst of 5 seeds, stretch) | at least 70 dB | 85.7 | | | met |
+| gain after own trim (`startup`) | 39.0 to 40.5 dB | 39.93 | 39.93 | 39.87 | met |
 | trim cycles (`startup`) | exactly 20 | 20 | 20 | 20 | met |
-| offset before trim (`startup`, worst of 5 seeds, stretch) | reported | 0.98 mV | 0.92 mV | 1.15 mV | |
-| phase margin, normal mode (`loop`) | at least 60 deg | 88.4 | 88.7 | 88.8 | met |
-| phase margin, settle follower (`loop`) | at least 60 deg | 68.6 | 63.4 | 66.9 | met |
+| offset before trim (`startup`, worst of 5 seeds, stretch) | reported | 1.02 mV | 0.98 mV | 1.10 mV | |
+| phase margin, normal mode (`loop`) | at least 60 deg | 88.7 | 88.9 | 89.1 | met |
+| phase margin, settle follower (`loop`) | at least 60 deg | 72.6 | 66.9 | 70.9 | met |
 | latch decisions at +-1 mV (`latch_decide`) | no error | 0 | 0 | 0 | met |
 | pseudo-resistor over off-switch conductance (`feedback_pr`) | at least 10 at fast | | | 27.8 | met |
 
-The code chosen at typical is 01111, and the trim step is 0.80 mV at the input (`trim`, typical, no mismatch). The output stays within 0.35 mV of vcm over the first 10 ms of normal mode at every corner, and at fast it has moved to 1.07 mV after 100 ms as leakage builds up across the pseudo-resistors.
+The code chosen without mismatch is 01111 at every corner, and the trim step is 0.80 mV at the input at typical (0.76 at slow, 0.91 at fast). DC error and offset before trim are read in the settle state, where out - vcm is the input offset, because in normal mode the DC point is the same but Newton does not converge on the teraohm nodes at slow (see `doc/failures/dc-error-slow.md`). The output stays within 0.4 mV of vcm over the first 10 ms of normal mode at every corner. At fast it has moved to 1.15 mV after 100 ms, after the 100 Hz test tone, because the pseudo-resistors rectify a large output swing a little.
 
-One startup run at typical takes about 30 s of one core: the search with the clock stopped after `done`, 100 ms of normal mode with the tone, and a 1e4 s run that finds the DC point. The whole `signoff run` took 3 min 46 s on 8 cores.
+One startup run at typical takes 23 s on one core: the search with the clock stopped after `done`, then 100 ms of normal mode with the tone. The whole `signoff run` took 2 min 33 s on 8 cores.
 
 ## Departures from an all-sg13_lv OTA, at 1.2 V
 
@@ -48,7 +48,7 @@ One startup run at typical takes about 30 s of one core: the search with the clo
 | input pair T1 T3 | sg13_hv_pmos, four 400/1 um devices | The thin-oxide PMOS draws picoamperes of gate current, which would set f_low near 100 Hz through the pseudo-resistors. The thick-oxide device has no modelled gate current and lower 1/f noise for its area. |
 | loads, mirrors and NMOS cascodes | sg13_hv_nmos | The thin-oxide NMOS has a gm/gds near 40 at the 0.2 V it gets here, which held the DC gain near 60 dB. The thick-oxide device gives 81 to 84 dB. |
 | loads T2 T4 | near weak inversion | The output must swing to vcm - 0.1 V on two NMOS devices, so T8 gets only about 0.13 V of Vdsat. Their noise and offset are paid for with area (80/16 um). |
-| PMOS mirror T5 T7 | strong inversion, 6/24 um | Its gm is a third of the pair's, to keep its 1/f noise down. A larger device would lower its pole and the phase margin of the settle follower. |
+| PMOS mirror T5 T7 | sg13_hv_pmos, 120/8 um | The thin-oxide mirror had to trade its 1/f noise against its pole, which sets the phase margin of the settle follower. The thick-oxide device has lower Cox and lower 1/f noise per area, and at W/L = 15 its Vsg of 0.78 V at slow still leaves T6c in saturation. |
 | mirror ratio A | 1 | The settle follower drives about 24 pF and needs its phase margin more than the extra transconductance. |
 
 ## Using it

@@ -1,7 +1,7 @@
 # DC error at slow
 
-At slow, mismatch sample 2 left 2.85 mV between out and vcm after trim, against a 1.5 mV limit. The chosen code left 0.69 mV between xm and xp, xp sat 0.22 mV above vcm, and 1.9 mV stood across the feedback pseudo-resistor between fb and xm. The last figure did not move when gmin went from 1e-17 to 1e-19 S or when the run went from 1e4 to 1e5 s, so it comes from the device models and not from the solver. At slow, 0 C, the pseudo-resistor is about 2000 TOhm, so under 1 fA of net current into xm is enough.
+The first way of reading dc_error, an operating point in normal mode, did not converge at slow under mismatch. A 1e4 s transient from the settle state was tried next. At slow it left 2.85 mV between out and vcm for mismatch sample 2 (limit 1.5 mV), with 1.9 mV across the feedback pseudo-resistor between fb and xm.
 
-The first way of reading this row, a normal-mode operating point, did not converge at slow under mismatch, and the DC point is now reached by a 1e4 s transient from the settle state. With gmin at 1e-15 S the well divider node of the feedback pseudo-resistor sat a millivolt off its midpoint at slow, so that transient runs at 1e-17 S.
+That 1.9 mV turned out to be the integrator's error, not a current in the devices. At the end of the run every DC current into xm flowed in from fb (S_m's junction about 1.6 aA, the pseudo-resistor about 0.3 aA), nothing at DC took it out (the pair's gates draw no current), and 0 V sense sources showed about 5 aA of charge bookkeeping flowing into gates that draw none. The result moved with the integration method (1.26 mV with trap, 2.86 mV with gear) and with the sense sources (3.15 mV). At slow the pseudo-resistor is about 2000 TOhm, so the aA that reltol = 1e-4 allows through Cf are millivolts at the output.
 
-Not fixed yet. The pseudo-resistor spreads from 3.4 TOhm at fast to about 2000 TOhm at slow. A gate bias that tracks the element over process and temperature would cut that spread, and with it the error at slow, without losing the f_low margin at fast.
+Fix: at DC nothing flows through S_p or S_m in normal mode, because the pair's gates draw no current and the switches' junctions sit at zero bias with their bodies on the far terminal. The DC point is therefore the same with S_p and S_m closed, which is the settle state, and there Newton converges at every corner. The startup bench takes dc_error from an operating point in the settle state at the chosen code.

@@ -15,4 +15,10 @@ The noise row still misses at fast by a hair. These attempts were run by hand on
 | 6/30 um | 60/16 um | 4.81 uVrms | 59.4 deg |
 | 4/28 um | 80/16 um | 4.93 uVrms, with T7 out of saturation at slow | 58.8 deg |
 
-The first row is kept. The next step is to move the mirror pole without adding area, for example with a faster PMOS mirror stage, or to widen the margin on the phase side so the second row can be used.
+None of these met both rows. The settle follower loses about 18 degrees to the pole of the load nodes and about 8 to the PMOS mirror, and a thin-oxide mirror cannot get longer without pulling p5c down onto T6c.
+
+## Fix
+
+T5 and T7 moved to sg13_hv_pmos at 120/8 um. The thick oxide has lower Cox and lower 1/f noise per area, and at W/L = 15 it needs 0.78 V of Vsg at slow, about what the thin-oxide mirror needed. Each device's input-referred noise fell from 2.1 to 1.4 uV. T15 went from 0.5/4 to 0.5/4.5 um to lift T8 from 14 to 25 mV above Vdsat at slow. In `signoff run` the noise is now 4.03, 3.85 and 4.48 uVrms at typical, slow and fast, and the settle phase margin 72.6, 66.9 and 70.9 degrees.
+
+The slow-corner operating point of the small-signal benches is sensitive here. With the same devices drawn as ng=8 or ng=4 fingers, the normal-mode point at slow did not converge, so the schematic keeps ng=1 and the layout will need the same check.
