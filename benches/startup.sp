@@ -71,7 +71,7 @@ ccmp cmp 0 10f
 .control
 save out vcm clk run_dig done c0 c1 c2 c3 c4 strobe xdut.xp xdut.xm
 * With the ramp every node starts at 0 V, xp and xm included.
-if ramp_cs > 0.5
+if ramp_cs gt 0.5
   tran 0.2u $&t_end 0 20u uic
 else
   tran 0.2u $&t_end 0 20u
