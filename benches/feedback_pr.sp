@@ -15,7 +15,7 @@ vsettle settle 0 0
 vrst rst_out 0 0
 vinp inp 0 {vcm_level}
 vinn inn 0 {vcm_level}
-vxp xp 0 {vcm_level}
+vxp xp 0 dc {vcm_level} ac 1
 vxm xm 0 {vcm_level}
 vout out 0 dc {vcm_level} ac 1
 xblock vdd vss inp inn vcm out xp xm run settle rst_out feedback
@@ -51,6 +51,14 @@ set below = $&below
 set half_above = $&half_above
 set half_below = $&half_below
 
+* DC current that the block's junctions and off switches push into xp and xm, at 0 V
+* across the pseudo-resistors. Positive flows out of the node into the holding source.
+let leak_xm_fa = 1e15 * i(vxm)
+let leak_xp_fa = 1e15 * i(vxp)
+print leak_xm_fa leak_xp_fa
+set leak_xm_fa = $&leak_xm_fa
+set leak_xp_fa = $&leak_xp_fa
+
 * small-signal conductance at 0 V
 ac lin 1 1e-6 1e-6
 let g_block = real(i(vxm))
@@ -61,8 +69,16 @@ let pr_in_tohm_0 = -1e-12 / real(i(vin_a))
 let xm_tohm_0 = 1e-12 / g_block
 let sw_off_ps = 1e12 * g_sw
 let sw_off_ratio = g_pr / g_sw
-print pr_tohm_0 pr_in_tohm_0 xm_tohm_0 sw_off_ps sw_off_ratio
+let xp_tohm_0 = -1e-12 / real(i(vxp))
+print pr_tohm_0 pr_in_tohm_0 xm_tohm_0 xp_tohm_0 sw_off_ps sw_off_ratio
 set g_block = $&g_block
+
+* Leakage error at the output. In the closed loop each current flows through its node's
+* resistance to ground: xp moves by I_xp R_xp and out follows it at DC, while out moves
+* by I_xm R_xm to carry I_xm through the feedback pseudo-resistor. The two may cancel,
+* so the figure adds their magnitudes. fA times TOhm is mV.
+let leakage_error_mv = (abs($leak_xm_fa) * xm_tohm_0 + abs($leak_xp_fa) * xp_tohm_0)
+print leakage_error_mv
 
 * feedback capacitance at mid band
 ac lin 1 10 10

@@ -102,4 +102,7 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - Blocks dc_error on silicon
      - No well sits on xp, xm or inside the feedback chain. Each well on a high-impedance
        node carries the kit's n-well to substrate junction of its estimated area.
-     - ``dc_error`` row at fast (70 C) with the junctions in the netlist.
+     - ``leakage_error`` row (``feedback_pr``, fast, 70 C, 8 seeds, limit 0.2 mV): the DC
+       current of every junction and off switch into xp and xm, times that node's resistance.
+       ``dc_error`` is read in the settle state, which shorts the feedback pseudo-resistor,
+       so it does not contain this part.

@@ -1,0 +1,53 @@
+"""Tests of the leakage_error_mv measurement in benches/feedback_pr.sp.
+
+The bench runs on stand-ins of the feedback block with known currents and resistances,
+in a copy of the deck whose include line names the stand-in.
+"""
+import pathlib
+import re
+import subprocess
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+DECK = ROOT / "benches" / "feedback_pr.sp"
+INCLUDE = ".include circuits/feedback.spice"
+
+
+def run_bench(stand_in):
+    lines = DECK.read_text().splitlines()
+    if INCLUDE not in lines:
+        raise AssertionError(f"{DECK} no longer has the line {INCLUDE!r}")
+    lines = [f".include {CASES / stand_in}" if line == INCLUDE else line for line in lines]
+    # first line of a deck is its title; signoff gives vdd, so the copy sets it
+    deck = "\n".join([lines[0], ".param vdd=1.2", *lines[1:]]) + "\n"
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "feedback_pr_test.sp"
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=60)
+    figures = {}
+    for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+class LeakageError(unittest.TestCase):
+    def test_known_currents_and_resistances(self):
+        figures = run_bench("feedback_known.spice")
+        # 0.05 fA drawn out of xm through 2 TOhm, 0.02 fA pushed into xp through 3 TOhm
+        self.assertAlmostEqual(figures["leak_xm_fa"], -0.05, delta=0.001)
+        self.assertAlmostEqual(figures["leak_xp_fa"], 0.02, delta=0.001)
+        self.assertAlmostEqual(figures["xm_tohm_0"], 2.0, delta=0.02)
+        self.assertAlmostEqual(figures["xp_tohm_0"], 3.0, delta=0.03)
+        # 0.16 mV: the signs cancelling would give 0.04, resistances swapped 0.19
+        self.assertAlmostEqual(figures["leakage_error_mv"], 0.16, delta=0.003)
+
+    def test_no_dc_path_prints_no_figure(self):
+        figures = run_bench("feedback_no_dc_path.spice")
+        self.assertIn("leak_xm_fa", figures)
+        self.assertNotIn("leakage_error_mv", figures)
+
+
+if __name__ == "__main__":
+    unittest.main()
