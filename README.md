@@ -36,7 +36,7 @@ Every figure below comes from the schematic (SPICE netlists with the kit's junct
 | phase margin, settle follower (`loop`) | at least 60 deg | 72.6 | 66.9 | 70.9 | met |
 | latch decisions at +-1 mV (`latch_decide`) | no error | 0 | 0 | 0 | met |
 | pseudo-resistor over off-switch conductance (`feedback_pr`) | at least 10 at fast | | | 27.8 | met |
-| leakage error at the output, untrimmed (`feedback_pr`, worst of 8 seeds) | at most 0.2 mV at fast | | | LEAK | met |
+| leakage error at the output, untrimmed (`feedback_pr`, worst of 8 seeds) | at most 0.2 mV at fast | | | 0.080 | met |
 
 The code chosen without mismatch is 01111 at every corner, and the trim step is 0.80 mV at the input at typical (0.76 at slow, 0.91 at fast). DC error and offset before trim are read in the settle state, where out - vcm is the input offset, because in normal mode the DC point is the same but Newton does not converge on the teraohm nodes at slow (see `doc/failures/dc-error-slow.md`). The settle state shorts the feedback pseudo-resistor, so DC error leaves out the leakage error, which the leakage row gives on its own: the DC current that the junctions and off switches push into xp and xm, times each node's resistance, the two parts added. The output stays within 0.4 mV of vcm over the first 10 ms of normal mode at every corner. At fast it has moved to 1.15 mV after 100 ms, after the 100 Hz test tone, because the pseudo-resistors rectify a large output swing a little.
 
