@@ -31,7 +31,7 @@ rc1 c1_drv c1 2k
 rc0 c0_drv c0 2k
 
 Xbias vdd 0 iref ib_tail ib_casc ib_dac bias
-Xcore vdd 0 xp xm ota_out ib_tail ib_casc ib_dac c0 c1 c2 c3 c4 core
+Xcore vdd 0 xp xm ota_out ib_tail ib_casc ib_dac run c0 c1 c2 c3 c4 core
 Xfeedback vdd 0 inp inn vcm out xp xm run settle rst_out feedback
 Xlatch vdd 0 out vcm strobe cmp latch
 Cw_xp xp 0 10f

@@ -1,5 +1,5 @@
 * orpecgamp 5-bit steered trim DAC
-.subckt trimdac vdd vss ib_dac c0 c1 c2 c3 c4 trim_l trim_r
+.subckt trimdac vdd vss ib_dac run c0 c1 c2 c3 c4 trim_l trim_r
 
 * reference diode, 16 units share ib_dac = 0.2 uA, so Iu = 12.5 nA
 * A step of 2 Iu is 0.8 mV at the input (typical). Long L keeps the mid-code step
@@ -61,6 +61,14 @@ XU4m d4 ib_dac vdd vdd sg13_lv_pmos w=1.5u l=12u
 XU4n d4 ib_dac vdd vdd sg13_lv_pmos w=1.5u l=12u
 XU4o d4 ib_dac vdd vdd sg13_lv_pmos w=1.5u l=12u
 XU4p d4 ib_dac vdd vdd sg13_lv_pmos w=1.5u l=12u
+
+* half-step unit
+* While run is low one more Iu goes to the left load, which moves every decision of the
+* search by half a step, so the search ends within half a step of zero offset. In the settle
+* and normal states the unit is dumped to vss, which keeps it in saturation.
+XUHa dh ib_dac vdd vdd sg13_lv_pmos w=1.5u l=12u
+XSH trim_l run dh vdd sg13_lv_pmos w=1u l=0.5u     $ as the bit switches
+XDH dh run vss vss sg13_lv_nmos w=0.3u l=0.5u      $ conducts 12.5 nA with Vds near 0
 
 * steering, a set bit sends its current to the right load (out moves down)
 XSR0 trim_r cb0 d0 vdd sg13_lv_pmos w=1u l=0.5u    $ small, the source sits above either load
