@@ -20,21 +20,21 @@ XT1b trim_l inm tail tail sg13_hv_pmos w=400u l=1u ng=16
 * loads T2 T4, the trim current enters here
 * Thick-oxide NMOS: the thin-oxide device gave gm/gds near 40 at 0.2 V, which held the
 * DC gain near 60 dB. W/L = 5 keeps T8 near weak inversion for a 0.13 V Vdsat.
-XT2 trim_l trim_l vss vss sg13_hv_nmos w=80u l=16u ng=8     $ area for 1/f noise and offset
-XT4 trim_r trim_r vss vss sg13_hv_nmos w=80u l=16u ng=8     $ as T2
+XT2 trim_l trim_l vss vss sg13_hv_nmos w=105u l=21u ng=7   $ 2200 um2 for 1/f noise and offset
+XT4 trim_r trim_r vss vss sg13_hv_nmos w=105u l=21u ng=7   $ as T2
 
 * mirrors of ratio A = 1
-XT6 n6 trim_l vss vss sg13_hv_nmos w=80u l=16u ng=8         $ as T2
-XT8 n8 trim_r vss vss sg13_hv_nmos w=80u l=16u ng=8         $ as T2
+XT6 n6 trim_l vss vss sg13_hv_nmos w=105u l=21u ng=7       $ as T2
+XT8 n8 trim_r vss vss sg13_hv_nmos w=105u l=21u ng=7       $ as T2
 
 * NMOS cascodes, T6c keeps T6 at the Vds of T8
 XT6c p5c ncas n6 vss sg13_hv_nmos w=20u l=2u ng=2           $ gm/gds above 100 at 0.2 V
 XT10 out ncas n8 vss sg13_hv_nmos w=20u l=2u ng=2           $ as T6c
 
 * PMOS mirror, T5 gate from the cascode drain so T5 and T7 see the same Vsd
-XT5 n5 p5c vdd vdd sg13_hv_pmos w=120u l=8u ng=1            $ thick oxide, W/L = 15 keeps Vsg at 0.78 V at slow
+XT5 n5 p5c vdd vdd sg13_hv_pmos w=156u l=10.4u ng=12    $ thick oxide, W/L = 15 keeps Vsg at 0.78 V at slow
 XT5c p5c ib_casc n5 vdd sg13_lv_pmos w=10u l=1u ng=1
-XT7 n7 p5c vdd vdd sg13_hv_pmos w=120u l=8u ng=1            $ as T5
+XT7 n7 p5c vdd vdd sg13_hv_pmos w=156u l=10.4u ng=12    $ as T5
 XT9 out ib_casc n7 vdd sg13_lv_pmos w=10u l=1u ng=1         $ as T5c
 
 * cascode bias
