@@ -2,7 +2,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/orpecgamp.toml
 
-.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom
+.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom gate-current crossings
 
 all: build
 
@@ -58,3 +58,27 @@ headroom: build
 	{ echo "OTA at slow, 1.08 V, 0 C, inputs at vcm = 0.38 V"; \
 	  grep -E "^code " build/signoff/orpecgamp.sim.headroom/spec/headroom/slow/run.log; } | tee doc/runs/headroom.txt
 	test $$(grep -c "^code " doc/runs/headroom.txt) -eq 9
+
+# R1: gate current of one input device at fast, on the schematic
+gate-current:
+	mkdir -p build/runs doc/runs
+	signoff sim $(CONFIG) gate_current --corner fast --schematic > build/runs/gate_current.txt
+	{ echo "channel in normal mode at fast, 1.32 V, 70 C, code 16"; \
+	  grep -oE "ig_input_pa=[^ ,]*" build/runs/gate_current.txt; } | tee doc/runs/gate_current.txt
+	grep -q "ig_input_pa=" doc/runs/gate_current.txt
+
+# Crossings of the ranges, each block's shortest bench once without mismatch
+CROSSINGS := slow_cold_high slow_hot_low fast_hot_low slow_best_passives fast_worst_passives
+CROSSING_BENCHES := ac noise thd supply trim loop latch_decide feedback_pr startup
+
+crossings: build
+	mkdir -p build/runs/crossings doc/runs
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+			> build/runs/crossings/$$bench.$$corner.txt 2>&1; done; done
+	{ echo "each bench once at each crossing, without mismatch, on the schematic"; \
+	  for corner in $(CROSSINGS); do echo; echo "$$corner"; \
+	    grep -hE "^row " $(patsubst %,build/runs/crossings/%.$$corner.txt,$(CROSSING_BENCHES)); done; \
+	  echo; ! grep -qE "^row .*(missed|not measured)" build/runs/crossings/*.txt \
+	  && echo "result: pass" || echo "result: fail"; } | tee doc/runs/crossings.txt
+	grep -q "result: pass" doc/runs/crossings.txt

@@ -11,9 +11,6 @@ vsig_cm sig_cm 0 0.38
 * normal mode puts xp and xm behind teraohms, and Newton needs these to converge there
 option abstol=1e-15 itl1=2000 srcsteps=200
 op
-* gate current of one input device (design review R1)
-let ig_input_pa = (@n.xdut.xcore.xota.xt3a.nsg13_hv_pmos[igcs] + @n.xdut.xcore.xota.xt3a.nsg13_hv_pmos[igcd]) * 1e12
-print ig_input_pa
 ac dec 20 1e-4 1e6
 let gain = db(v(out))
 meas ac gain_db find gain at=10

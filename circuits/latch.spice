@@ -51,9 +51,4 @@ XRBN stack_r hold vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1         ; stacked, tw
 XBP cmp hold_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1              ; sub-ns edges into the 10 fF bridge
 XBN cmp hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1              ; sub-ns edges into the 10 fF bridge
 
-* Start the latch with cmp low. Without this the operating point can land on the
-* metastable point of the NAND pair, which then draws a crowbar current until the
-* first strobe.
-.nodeset v(hold)=0
-
 .ends latch

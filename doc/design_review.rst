@@ -21,8 +21,8 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        which sets f_low near 100 Hz and adds shot noise above 5 uVrms.
      - Blocks band_low, gain, noise
      - The pair is sg13_hv_pmos, listed as a departure in the datasheet.
-     - ``ac`` prints the gate current of one input device (``ig_input_pa``) at every corner,
-       ``ac`` and ``noise`` rows at fast.
+     - Recorded run ``make gate-current`` (gate current of one input device at fast, on the
+       schematic, in ``doc/runs/gate_current.txt``), ``ac`` and ``noise`` rows at fast.
    * - R2
      - The t = 0 operating point was taken in normal mode at code 00000, so the search
        cleared every bit.
@@ -106,3 +106,64 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        current of every junction and off switch into xp and xm, times that node's resistance.
        ``dc_error`` is read in the settle state, which shorts the feedback pseudo-resistor,
        so it does not contain this part.
+   * - R12
+     - At fast a continuous 2 mV peak-to-peak, 100 Hz input moved the mean of out - vcm
+       from 0.40 mV to 4.01 mV in 390 ms, still rising. S_m's body junction on fb and the
+       feedback pseudo-resistor's well on the midpoint of fb and vcm rectify the output
+       swing into xm.
+     - Blocks dc_error on silicon
+     - S_m's body is on vcm, and every element of the feedback pseudo-resistor has its
+       own well and gate at its own midpoint (R17).
+     - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV), recorded run
+       ``make rectify-long`` (closed channel at fast over five time constants).
+   * - R13
+     - The generator of the feedback netlist sat in another folder than its output.
+     - Minor
+     - ``circuits/gen_feedback.py`` sits beside ``circuits/feedback.spice``, whose first line
+       says that it is generated.
+     - ``tests/scripts/test_gen_feedback.py`` regenerates the netlist and fails on any
+       difference.
+   * - R14
+     - The latch's ``.nodeset`` is ignored in every hierarchy, and its comment claimed a fix.
+     - Minor
+     - The line and its comment are gone. The benches' early strobe sets the latch.
+     - ``supply`` row (a metastable latch draws about 36 uA).
+   * - R15
+     - The planted fault's patch carried the context of an earlier OTA.
+     - Minor
+     - The patch is cut against the current ``circuits/ota.spice`` and applies without fuzz.
+     - The ``faults`` check of ``signoff run``.
+   * - R16
+     - Noise had 10 % margin at fast (4.48 uVrms against 5).
+     - Budget
+     - T2, T4, T6 and T8 went from 80/16 um to 105/21 um and T5, T7 from 120/8 um to
+       156/10.4 um, each about 1.7 times the gate area at the same W/L.
+     - ``noise`` row at every corner, against the budget of 4.0 uVrms.
+   * - R17
+     - A pseudo-resistor with its well or gate on a fixed node conducts evenly in the swing,
+       and the output shifts by 15 to 20 mV before its mean current is zero.
+     - Blocks the DC shift and THD budgets
+     - Gate and well of each element stay on that element's midpoint, so the chain stays odd
+       and its largest junction swing is an eighth of the output swing.
+     - ``rectified_shift`` and ``thd`` rows at every corner.
+   * - R18
+     - The larger loads and mirrors of R16 put more capacitance on the trim nodes, and the
+       settle follower at slow fell from 66.9 to 53.5 degrees of phase margin.
+     - Blocks a budget
+     - Extra load on out during the settle cycle alone slows the follower's crossing.
+     - ``stability_settle`` row at every corner, ``startup`` rows.
+   * - R19
+     - A row bench that probes a device inside the core errors once the core is extracted,
+       which voids the rows of that bench.
+     - Blocks gain and band
+     - Row benches probe nets only. The gate-current probe of R1 moved to a recorded run on
+       the schematic.
+     - The ``ac`` rows with the core's layout in place, ``make gate-current``.
+   * - R20
+     - The search ended on the last code whose offset is still positive, so its residual was
+       one-sided and reached a whole step.
+     - Blocks a budget
+     - One more DAC unit goes to the left load while run is low, which shifts every decision
+       by half a step and centres the residual.
+     - ``dc_error`` row at every corner and five seeds.
+
