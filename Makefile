@@ -68,18 +68,25 @@ gate-current:
 	  grep -oE "ig_input_pa=[^ ,]*" build/runs/gate_current.txt; } | tee doc/runs/gate_current.txt
 	grep -q "ig_input_pa=" doc/runs/gate_current.txt
 
-# Crossings of the ranges, each block's shortest bench once without mismatch
-CROSSINGS := slow_cold_high slow_hot_low fast_hot_low slow_best_passives fast_worst_passives
-CROSSING_BENCHES := ac noise thd supply trim loop latch_decide feedback_pr startup
+# Crossings of the ranges, each block's shortest bench once without mismatch. The
+# feedback block's rows are stated at fast, where the pseudo-resistors are lowest, so
+# feedback_pr runs at the fast crossings alone.
+SLOW_CROSSINGS := slow_cold_high slow_hot_low slow_best_passives
+FAST_CROSSINGS := fast_hot_low fast_worst_passives
+CROSSING_BENCHES := ac noise thd supply trim loop latch_decide startup
 
 crossings: build
 	mkdir -p build/runs/crossings doc/runs
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-			> build/runs/crossings/$$bench.$$corner.txt 2>&1; done; done
+	rm -f build/runs/crossings/*.txt
+	for corner in $(SLOW_CROSSINGS) $(FAST_CROSSINGS); do \
+		benches="$(CROSSING_BENCHES)"; \
+		case " $(FAST_CROSSINGS) " in *" $$corner "*) benches="$$benches feedback_pr";; esac; \
+		for bench in $$benches; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+				> build/runs/crossings/$$corner.$$bench.txt 2>&1; done; done
 	{ echo "each bench once at each crossing, without mismatch, on the schematic"; \
-	  for corner in $(CROSSINGS); do echo; echo "$$corner"; \
-	    grep -hE "^row " $(patsubst %,build/runs/crossings/%.$$corner.txt,$(CROSSING_BENCHES)); done; \
+	  for corner in $(SLOW_CROSSINGS) $(FAST_CROSSINGS); do echo; echo "$$corner"; \
+	    grep -hE "^row " build/runs/crossings/$$corner.*.txt; done; \
 	  echo; ! grep -qE "^row .*(missed|not measured)" build/runs/crossings/*.txt \
 	  && echo "result: pass" || echo "result: fail"; } | tee doc/runs/crossings.txt
 	grep -q "result: pass" doc/runs/crossings.txt
