@@ -64,7 +64,7 @@ headroom: build
 gate-current:
 	mkdir -p build/runs doc/runs
 	signoff sim $(CONFIG) gate_current --corner fast --schematic > build/runs/gate_current.txt
-	{ echo "channel in normal mode at fast, 1.32 V, 70 C, code 16"; \
+	{ echo "core at its channel operating point at fast, 1.32 V, 70 C, code 16"; \
 	  grep -oE "ig_input_pa=[^ ,]*" build/runs/gate_current.txt; } | tee doc/runs/gate_current.txt
 	grep -q "ig_input_pa=" doc/runs/gate_current.txt
 
