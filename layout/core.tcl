@@ -1,0 +1,276 @@
+# orpecgamp core (OTA and trim DAC), drawn from the kit's Magic device generators
+
+# Input quad T1 T3, thick-oxide PMOS, 16 fingers a device
+set quad_w 25
+set quad_l 1
+set quad_fingers 16
+set quad_dummy_w 2
+
+# Loads and mirrors T2 T4 T6 T8, four fingers a device in units of two
+set load_w 26.25
+set load_l 21
+set load_units {T2 T4 T6 T8 T8 T6 T4 T2}
+
+# Placement
+set load_x 200
+set load_y 22
+set quad_x 30
+set quad_y 80
+
+# Drawing primitives, in um
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
+        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# A via of one cut, with enclosure on both metals
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.155}] [expr {$y - 0.155}] [expr {$x + 0.155}] [expr {$y + 0.155}]
+}
+
+# Stacked vias, with pads on the metals between them large enough for the area rule
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+        if {$level > $from} {
+            rect metal$level [expr {$x - 0.25}] [expr {$y - 0.155}] [expr {$x + 0.25}] [expr {$y + 0.155}]
+        }
+    }
+}
+
+proc label_port {name layer x y} {
+    box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    paint $layer
+    label $name c $layer
+}
+
+# One generator cell with its channel centred on x y. The generator spaces gate and contact
+# strips at l + 0.38, and it centres the whole cell, so a device with gate contacts on one
+# side only is moved back by half the contact row (0.095 um).
+proc device {model w l fingers x y {top 1} {bottom 1}} {
+    set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf $fingers \
+        guard 0 viasrc 0 viadrn 0 viagate 0 doports 0 topc $top botc $bottom]
+    set shift [expr {0.095 * ($top - $bottom)}]
+    getcell $cell child 0 0 parent ${x}um [expr {$y + $shift}]um
+}
+
+proc strip_x {x l fingers j} {
+    expr {$x + ($j - $fingers / 2.0) * ($l + 0.38)}
+}
+
+proc gate_x {x l fingers i} {
+    expr {$x + ($i + 0.5 - $fingers / 2.0) * ($l + 0.38)}
+}
+
+# Joins a dummy finger's gate contact to its outer strip
+proc tie_dummy {x l fingers i j y_strip y_pad1 y_pad2} {
+    set sx [strip_x $x $l $fingers $j]
+    set gx [gate_x $x $l $fingers $i]
+    set pad [expr {$l / 2.0 - 0.02}]
+    rect metal1 [expr {$sx - 0.13}] $y_strip [expr {$sx + 0.13}] $y_pad2
+    rect metal1 $sx $y_pad1 [expr {$gx + ($gx > $sx ? $pad : -$pad)}] $y_pad2
+}
+
+cellname create core
+load core
+
+# Loads and mirrors: one row of 18 fingers, dummies at both ends, sources and dummies on the
+# substrate taps below, drains and gates on Metal2 buses
+set load_fingers [expr {2 * [llength $load_units] + 2}]
+set load_bus_y [dict create trim_l -9 trim_r -4.5 n6 0 n8 4.5]
+set load_gate_y [dict create trim_l 14.6 trim_r 15.6]
+set load_drain [dict create T2 trim_l T4 trim_r T6 n6 T8 n8]
+set load_gate [dict create T2 trim_l T4 trim_r T6 trim_l T8 trim_r]
+
+proc loads {} {
+    global load_w load_l load_units load_fingers load_x load_y load_bus_y load_gate_y \
+        load_drain load_gate
+    set x $load_x
+    set y $load_y
+    set l $load_l
+    set n $load_fingers
+    set strip_top [expr {$y + $load_w / 2.0 - 0.07}]
+    set strip_bottom [expr {$y - $load_w / 2.0 + 0.07}]
+    set pad_bottom [expr {$y + $load_w / 2.0 + 0.14}]
+    set pad_top [expr {$y + $load_w / 2.0 + 0.30}]
+    set pad [expr {$l / 2.0 - 0.02}]
+    device sg13_hv_nmos $load_w $l $n $x $y 1 0
+
+    # substrate ring, the bottom side also the vss rail
+    set left [expr {[strip_x $x $l $n 0] - 2.1}]
+    set right [expr {[strip_x $x $l $n $n] + 2.1}]
+    set bottom [expr {$y - 14.6}]
+    set top [expr {$y + 17.0}]
+    foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 0.6}] \
+            $left [expr {$top - 0.6}] $right $top \
+            $left $bottom [expr {$left + 0.6}] $top \
+            [expr {$right - 0.6}] $bottom $right $top] {
+        rect hvpsd $x1 $y1 $x2 $y2
+        rect hvpsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+
+    # sources and dummy strips down to the rail
+    for {set j 0} {$j <= $n} {incr j} {
+        if {$j % 2 == 1 || $j == 0 || $j == $n} {
+            set sx [strip_x $x $l $n $j]
+            rect metal1 [expr {$sx - 0.13}] [expr {$bottom + 0.3}] [expr {$sx + 0.13}] $strip_bottom
+        }
+    }
+    tie_dummy $x $l $n 0 0 $strip_top $pad_bottom $pad_top
+    tie_dummy $x $l $n [expr {$n - 1}] $n $strip_top $pad_bottom $pad_top
+
+    # drain and gate buses
+    set bus_left [expr {[strip_x $x $l $n 0] - 0.5}]
+    set bus_right [expr {[strip_x $x $l $n $n] + 0.5}]
+    dict for {net offset} $load_bus_y {
+        hwire metal2 $bus_left $bus_right [expr {$y + $offset}]
+    }
+    dict for {net offset} $load_gate_y {
+        hwire metal2 $bus_left $bus_right [expr {$y + $offset}]
+    }
+
+    # units of two fingers around a shared drain
+    set k 0
+    foreach unit $load_units {
+        set dx [strip_x $x $l $n [expr {2 * $k + 2}]]
+        via via1 $dx [expr {$y + [dict get $load_bus_y [dict get $load_drain $unit]]}]
+        set gate_y [expr {$y + [dict get $load_gate_y [dict get $load_gate $unit]]}]
+        rect metal1 [expr {[gate_x $x $l $n [expr {2 * $k + 1}]] - $pad}] $pad_bottom \
+            [expr {[gate_x $x $l $n [expr {2 * $k + 2}]] + $pad}] $pad_top
+        vwire metal1 $dx $pad_bottom $gate_y 0.26
+        via via1 $dx $gate_y
+        incr k
+    }
+
+    # diode connections of T2 and T4 at the row ends
+    foreach {net i} [list trim_l 0 trim_r [expr {$n - 1}]] {
+        set jx [gate_x $x $l $n $i]
+        set y1 [expr {$y + [dict get $load_bus_y $net]}]
+        set y2 [expr {$y + [dict get $load_gate_y $net]}]
+        via via2 $jx $y1
+        via via2 $jx $y2
+        vwire metal3 $jx $y1 $y2
+    }
+}
+
+loads
+
+# Input quad: rows A B over B A, a dummy finger at each row end and a dummy row above and
+# below, all in one well on tail with its tap ring
+set quad_rows [list [list 14.8 trim_l inm trim_r inp] [list -14.8 trim_r inp trim_l inm]]
+
+proc quad {} {
+    global quad_w quad_l quad_fingers quad_dummy_w quad_x quad_y quad_rows
+    set x $quad_x
+    set y $quad_y
+    set l $quad_l
+    set n [expr {2 * $quad_fingers + 2}]
+    set pad [expr {$l / 2.0 - 0.02}]
+    set half_strip [expr {$quad_w / 2.0 - 0.07}]
+    set pad_in [expr {$quad_w / 2.0 + 0.14}]
+    set pad_out [expr {$quad_w / 2.0 + 0.30}]
+    set dummy_y [expr {14.8 + $quad_w / 2.0 + 0.30 + 1.0 + $quad_dummy_w / 2.0 + 0.30}]
+
+    # well and tap ring
+    set left [expr {[strip_x $x $l $n 0] - 2.1}]
+    set right [expr {[strip_x $x $l $n $n] + 2.1}]
+    set bottom [expr {$y - $dummy_y - 2.5}]
+    set top [expr {$y + $dummy_y + 2.5}]
+    rect nwell [expr {$left - 1.0}] [expr {$bottom - 1.0}] [expr {$right + 1.0}] [expr {$top + 1.0}]
+    foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 0.6}] \
+            $left [expr {$top - 0.6}] $right $top \
+            $left $bottom [expr {$left + 0.6}] $top \
+            [expr {$right - 0.6}] $bottom $right $top] {
+        rect hvnsd $x1 $y1 $x2 $y2
+        rect hvnsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+
+    # A tap across the channel between the rows keeps the centre within 20 um of a tie (LU.a).
+    rect hvnsd $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    rect hvnsc [expr {$left + 0.15}] [expr {$y - 0.15}] [expr {$right - 0.15}] [expr {$y + 0.15}]
+
+    # dummy rows, every terminal on one sheet of Metal1 joined to the ring
+    foreach side {1 -1} {
+        set dy [expr {$y + $side * $dummy_y}]
+        device sg13_hv_pmos $quad_dummy_w $l $n $x $dy
+        rect metal1 [expr {$left + 0.3}] [expr {$dy - $quad_dummy_w / 2.0 - 0.30}] \
+            [expr {$right - 0.3}] [expr {$dy + $quad_dummy_w / 2.0 + 0.30}]
+    }
+
+    # main rows
+    foreach row $quad_rows {
+        lassign $row offset left_drain left_gate right_drain right_gate
+        set ry [expr {$y + $offset}]
+        device sg13_hv_pmos $quad_w $l $n $x $ry
+        set tail_y [expr {$ry + 6}]
+        set drain_y [expr {$ry - 6}]
+        hwire metal2 [expr {$left + 0.3}] [expr {$right - 0.3}] $tail_y
+        via via1 [expr {$left + 0.3}] $tail_y
+        via via1 [expr {$right - 0.3}] $tail_y
+        for {set j 0} {$j <= $n} {incr j} {
+            set sx [strip_x $x $l $n $j]
+            if {$j % 2 == 1 || $j == 0 || $j == $n} {
+                via via1 $sx $tail_y
+            } else {
+                via via1 $sx $drain_y
+            }
+        }
+        hwire metal2 [strip_x $x $l $n 2] [strip_x $x $l $n $quad_fingers] $drain_y
+        hwire metal2 [strip_x $x $l $n [expr {$quad_fingers + 2}]] [strip_x $x $l $n [expr {$n - 2}]] $drain_y
+        tie_dummy $x $l $n 0 0 [expr {$ry + $half_strip}] [expr {$ry + $pad_in}] [expr {$ry + $pad_out}]
+        tie_dummy $x $l $n [expr {$n - 1}] $n [expr {$ry + $half_strip}] \
+            [expr {$ry + $pad_in}] [expr {$ry + $pad_out}]
+
+        # gate bars on the contacts that face the centre
+        set inner [expr {$offset > 0 ? -1 : 1}]
+        set bar1 [expr {$ry + $inner * $pad_in}]
+        set bar2 [expr {$ry + $inner * $pad_out}]
+        rect metal1 [expr {[gate_x $x $l $n 1] - $pad}] $bar1 \
+            [expr {[gate_x $x $l $n $quad_fingers] + $pad}] $bar2
+        rect metal1 [expr {[gate_x $x $l $n [expr {$quad_fingers + 1}]] - $pad}] $bar1 \
+            [expr {[gate_x $x $l $n [expr {$n - 2}]] + $pad}] $bar2
+    }
+
+    # gates cross at the centre, inm on Metal2 and inp on Metal3, equal in length
+    set xl [gate_x $x $l $n $quad_fingers]
+    set xr [gate_x $x $l $n [expr {$quad_fingers + 1}]]
+    set bar_top [expr {$y + 14.8 - $pad_in}]
+    set bar_bottom [expr {$y - 14.8 + $pad_in}]
+    foreach gx [list $xl $xr] {
+        vwire metal1 $gx [expr {$y + 0.8}] $bar_top 0.26
+        vwire metal1 $gx $bar_bottom [expr {$y - 0.8}] 0.26
+    }
+    via via1 $xl [expr {$y + 0.8}]
+    via via1 $xr [expr {$y - 0.8}]
+    vwire metal2 $xl [expr {$y + 0.25}] [expr {$y + 0.8}]
+    hwire metal2 $xl $xr [expr {$y + 0.25}]
+    vwire metal2 $xr [expr {$y - 0.8}] [expr {$y + 0.25}]
+    stack $xr [expr {$y + 0.8}] 1 3
+    stack $xl [expr {$y - 0.8}] 1 3
+    vwire metal3 $xr [expr {$y - 0.25}] [expr {$y + 0.8}]
+    hwire metal3 $xl $xr [expr {$y - 0.25}]
+    vwire metal3 $xl [expr {$y - 0.8}] [expr {$y - 0.25}]
+
+    # inputs leave on the left between the rows
+    hwire metal2 [expr {$left - 1.5}] $xl [expr {$y + 0.8}]
+    hwire metal2 [expr {$left - 1.5}] $xl [expr {$y - 0.8}]
+    label_port inm metal2 [expr {$left - 1.35}] [expr {$y + 0.8}]
+    label_port inp metal2 [expr {$left - 1.35}] [expr {$y - 0.8}]
+}
+
+quad
+
+select top cell
+gds write core.gds
+quit -noprompt
