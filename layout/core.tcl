@@ -11,11 +11,41 @@ set load_w 26.25
 set load_l 21
 set load_units {T2 T4 T6 T8 T8 T6 T4 T2}
 
+# Trim DAC: 16 diode units (D), bits 4 to 0 and the half-step unit (h), point-symmetric
+# about the centre of an 8 x 6 array, inside a ring of dummies
+set unit_w 1.5
+set unit_l 12
+set dac_map {
+    D4D4D4
+    4D4D4D
+    D32234
+    43013D
+    D31h34
+    43223D
+    D4D4D4
+    4D4D4D
+}
+set dac_pitch_x 13.7
+set dac_pitch_y 3.2
+
+# Steering switches and code inverters, a slice a bit
+set switch_w 1
+set switch_l 0.5
+set inverter_p_w 0.6
+set inverter_n_w 0.3
+set inverter_l 0.5
+set slice_bits {4 3 2 1 0 h}
+set slice_pitch 6
+
 # Placement
 set load_x 200
 set load_y 22
 set quad_x 30
 set quad_y 80
+set dac_x 160
+set dac_y 97
+set slice_x 224
+set slice_y 84
 
 # Drawing primitives, in um
 proc rect {layer x1 y1 x2 y2} {
@@ -270,6 +300,218 @@ proc quad {} {
 }
 
 quad
+
+# Trim DAC array: a Metal2 track a net over every column, sources on a tap rail under each row
+set dac_nets {ib_dac d4 d3 d2 d1 d0 dh}
+set dac_drain [dict create D ib_dac 4 d4 3 d3 2 d2 1 d1 0 d0 h dh]
+
+proc track_x {column net} {
+    global dac_x dac_pitch_x dac_nets
+    expr {$dac_x + ($column - 2.5) * $dac_pitch_x - 4.5 + 1.2 * [lsearch $dac_nets $net]}
+}
+
+proc dac_bus_y {net} {
+    global dac_y dac_pitch_y dac_nets
+    expr {$dac_y - 5 * $dac_pitch_y - 1.0 - 0.8 * [lsearch $dac_nets $net]}
+}
+
+proc dac {} {
+    global unit_w unit_l dac_map dac_x dac_y dac_pitch_x dac_pitch_y dac_nets dac_drain \
+        slice_x slice_bits slice_pitch
+    set l $unit_l
+    set columns [expr {[string length [lindex $dac_map 0]] + 2}]
+    set rows [expr {[llength $dac_map] + 2}]
+    set left [expr {$dac_x - $columns / 2.0 * $dac_pitch_x - 1.2}]
+    set right [expr {$dac_x + $columns / 2.0 * $dac_pitch_x + 1.2}]
+    set bottom [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.3}]
+    set top [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.3}]
+    rect nwell [expr {$left - 0.5}] [expr {$bottom - 0.8}] [expr {$right + 0.5}] [expr {$top + 0.5}]
+
+    # tap rails under every row and above the top one, joined at both sides
+    for {set row 0} {$row <= $rows} {incr row} {
+        set ry [expr {$dac_y + ($row - $rows / 2.0) * $dac_pitch_y}]
+        rect nsd $left [expr {$ry - 0.3}] $right [expr {$ry + 0.3}]
+        rect nsc [expr {$left + 0.15}] [expr {$ry - 0.15}] [expr {$right - 0.15}] [expr {$ry + 0.15}]
+    }
+    foreach sx [list $left [expr {$right - 0.6}]] {
+        rect nsd $sx [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.3}] [expr {$sx + 0.6}] \
+            [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.3}]
+        rect nsc [expr {$sx + 0.15}] [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.15}] \
+            [expr {$sx + 0.45}] [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.15}]
+    }
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set uy [expr {$dac_y + ($row + 0.5 - $rows / 2.0) * $dac_pitch_y}]
+        set rail [expr {$uy - 0.5 * $dac_pitch_y + 0.15}]
+        if {$row == 0 || $row == $rows - 1} {
+            set line [string repeat - $columns]
+        } else {
+            set line "-[string trim [lindex $dac_map [expr {$rows - 2 - $row}]]]-"
+        }
+        for {set column 0} {$column < $columns} {incr column} {
+            set ux [expr {$dac_x + ($column + 0.5 - $columns / 2.0) * $dac_pitch_x}]
+            set kind [string index $line $column]
+            device sg13_lv_pmos $unit_w $l 1 $ux $uy 1 0
+            set source [strip_x $ux $l 1 0]
+            set drain [strip_x $ux $l 1 1]
+            set strip_bottom [expr {$uy - $unit_w / 2.0 + 0.07}]
+            set strip_top [expr {$uy + $unit_w / 2.0 - 0.07}]
+            set pad_bottom [expr {$uy + $unit_w / 2.0 + 0.14}]
+            set pad_top [expr {$uy + $unit_w / 2.0 + 0.30}]
+            vwire metal1 $source $rail $strip_bottom 0.26
+            if {$kind eq "-"} {
+                vwire metal1 $drain $rail $strip_bottom 0.26
+                tie_dummy $ux $l 1 0 0 $strip_top $pad_bottom $pad_top
+                continue
+            }
+            set net [dict get $dac_drain $kind]
+            hwire metal1 [track_x [expr {$column - 1}] $net] $drain $uy 0.26
+            via via1 [track_x [expr {$column - 1}] $net] $uy
+            rect metal1 [expr {$ux - $l / 2.0 + 0.02}] $pad_bottom [expr {$ux + $l / 2.0 - 0.02}] \
+                [expr {$pad_bottom + 0.3}]
+            via via1 [track_x [expr {$column - 1}] ib_dac] [expr {$pad_bottom + 0.15}]
+        }
+    }
+
+    # tracks down to one Metal3 bus a net under the array
+    set bus_left [expr {[track_x 0 ib_dac] - 0.5}]
+    set bus_right [expr {$slice_x + [llength $slice_bits] * $slice_pitch}]
+    foreach net $dac_nets {
+        set by [dac_bus_y $net]
+        hwire metal3 $bus_left $bus_right $by
+        for {set column 0} {$column < $columns - 2} {incr column} {
+            set tx [track_x $column $net]
+            vwire metal2 $tx $by [expr {$top - 0.6}]
+            via via2 $tx $by
+        }
+    }
+}
+
+dac
+
+# Small devices have their gate contact on top and reach Metal2 through a via above it and
+# vias below each strip, which the strips are drawn down to.
+proc small {model w l x y {left_reach 0} {right_reach 0}} {
+    device $model $w $l 1 $x $y 1 0
+    set strip_bottom [expr {$y - $w / 2.0 + 0.07}]
+    set pad_top [expr {$y + $w / 2.0 + 0.30}]
+    set sx [expr {$l / 2.0 + 0.19}]
+    if {$left_reach > 0} {
+        vwire metal1 [expr {$x - $sx}] [expr {$y - $left_reach}] $strip_bottom 0.26
+    }
+    if {$right_reach > 0} {
+        vwire metal1 [expr {$x + $sx}] [expr {$y - $right_reach}] $strip_bottom 0.26
+    }
+    vwire metal1 $x [expr {$pad_top - 0.1}] [expr {$pad_top + 0.35}] 0.26
+    via via1 $x [expr {$pad_top + 0.35}]
+    return [expr {$pad_top + 0.35}]
+}
+
+proc tap_rail {kind x1 x2 y} {
+    rect ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect ${kind}sc [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+}
+
+# Metal2 from a via to a Metal3 spine, with the via onto the spine
+proc to_spine {x1 y spine} {
+    hwire metal2 $x1 $spine $y
+    via via2 $spine $y
+}
+
+proc switches {} {
+    global switch_w switch_l inverter_p_w inverter_n_w inverter_l slice_bits slice_pitch \
+        slice_x slice_y
+    set y1 $slice_y
+    set y2 [expr {$y1 + 3.6}]
+    set y3 [expr {$y2 + 4.0}]
+    set sx [expr {$inverter_l / 2.0 + 0.19}]
+    set left [expr {$slice_x - 2.0}]
+    set right [expr {$slice_x + [llength $slice_bits] * $slice_pitch}]
+    set trim_r_y [expr {$y1 - 1.2}]
+    set trim_l_y [expr {$y1 - 2.0}]
+    set down_y [expr {$y1 - 2.8}]
+    set vdd_y [expr {$y2 - 1.5}]
+    set vss_y [expr {$y3 - 1.5}]
+
+    rect nwell [expr {$left - 0.5}] [expr {$y1 - 1.2}] [expr {$right + 0.5}] [expr {$y2 + 1.3}]
+    tap_rail n $left $right $vdd_y
+    tap_rail p $left $right $vss_y
+    hwire metal2 $left $right $trim_r_y
+    hwire metal2 $left $right $trim_l_y
+
+    set slice 0
+    foreach bit $slice_bits {
+        set x [expr {$slice_x + $slice * $slice_pitch}]
+        set xr [expr {$x + 3}]
+        set c_spine [expr {$x - 0.8}]
+        set b_spine [expr {$x + 1.0}]
+        set t_spine [expr {$x + 2.2}]
+        set b_y [expr {$y2 - 0.9}]
+        set n_y [expr {$y3 - 0.9}]
+        if {$bit eq "h"} {
+            # half-step unit: XSH to trim_l, XDH dumps it to vss
+            set g1 [small sg13_lv_pmos $switch_w $switch_l $x $y1 [expr {$y1 - $trim_l_y}] [expr {$y1 - $down_y}]]
+            via via1 [expr {$x - $sx}] $trim_l_y
+            via via1 [expr {$x + $sx}] $down_y
+            set g3 [small sg13_lv_nmos $inverter_n_w $inverter_l $x $y3 [expr {$y3 - $vss_y}] 0.9]
+            via via1 [expr {$x + $sx}] $n_y
+            to_spine [expr {$x + $sx}] $n_y $b_spine
+            to_spine [expr {$x + $sx}] $down_y $b_spine
+            vwire metal3 $b_spine $down_y $n_y
+            to_spine $x $g1 $c_spine
+            to_spine $x $g3 $c_spine
+            vwire metal3 $c_spine $g1 [expr {$g3 + 1.0}]
+            label_port run metal3 $c_spine [expr {$g3 + 0.85}]
+            vwire metal2 [expr {$x + $sx}] [dac_bus_y dh] $down_y
+            via via2 [expr {$x + $sx}] [dac_bus_y dh]
+            incr slice
+            continue
+        }
+
+        # steering pair: XSR to trim_r, XSL to trim_l, both from d<bit>
+        set g1 [small sg13_lv_pmos $switch_w $switch_l $x $y1 [expr {$y1 - $trim_r_y}] [expr {$y1 - $down_y}]]
+        set g1r [small sg13_lv_pmos $switch_w $switch_l $xr $y1 0 [expr {$y1 - $trim_l_y}]]
+        via via1 [expr {$x - $sx}] $trim_r_y
+        via via1 [expr {$xr + $sx}] $trim_l_y
+        via via1 [expr {$x + $sx}] $down_y
+        hwire metal1 [expr {$x + $sx}] [expr {$xr - $sx}] $y1 0.26
+        vwire metal2 [expr {$x + $sx}] [dac_bus_y d$bit] $down_y
+        via via2 [expr {$x + $sx}] [dac_bus_y d$bit]
+
+        # inverters: c to cb (IP, IN), cb to ct (BP, BN)
+        set g2 [small sg13_lv_pmos $inverter_p_w $inverter_l $x $y2 [expr {$y2 - $vdd_y}] 0.9]
+        set g2r [small sg13_lv_pmos $inverter_p_w $inverter_l $xr $y2 [expr {$y2 - $vdd_y}] 0.9]
+        set g3 [small sg13_lv_nmos $inverter_n_w $inverter_l $x $y3 [expr {$y3 - $vss_y}] 0.9]
+        set g3r [small sg13_lv_nmos $inverter_n_w $inverter_l $xr $y3 [expr {$y3 - $vss_y}] 0.9]
+        foreach {vx vy} [list [expr {$x + $sx}] $b_y [expr {$xr + $sx}] $b_y \
+                [expr {$x + $sx}] $n_y [expr {$xr + $sx}] $n_y] {
+            via via1 $vx $vy
+        }
+
+        # cb
+        to_spine $x $g1 $b_spine
+        to_spine [expr {$x + $sx}] $b_y $b_spine
+        to_spine $xr $g2r $b_spine
+        to_spine [expr {$x + $sx}] $n_y $b_spine
+        to_spine $xr $g3r $b_spine
+        vwire metal3 $b_spine $g1 $g3r
+
+        # ct
+        to_spine $xr $g1r $t_spine
+        to_spine [expr {$xr + $sx}] $b_y $t_spine
+        to_spine [expr {$xr + $sx}] $n_y $t_spine
+        vwire metal3 $t_spine $g1r $n_y
+
+        # c<bit>
+        to_spine $x $g2 $c_spine
+        to_spine $x $g3 $c_spine
+        vwire metal3 $c_spine $g2 [expr {$g3 + 1.0}]
+        label_port c$bit metal3 $c_spine [expr {$g3 + 0.85}]
+        incr slice
+    }
+}
+
+switches
 
 select top cell
 gds write core.gds

@@ -29,6 +29,7 @@ for name, layer, datatype, colour in layers:
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-box = view.box()
+box = view.active_cellview().layout().top_cell().dbbox()
 height = int(width * box.height() / box.width()) + 1
+view.zoom_box(box)
 view.save_image(png, width, height)
