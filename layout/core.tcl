@@ -37,6 +37,30 @@ set inverter_l 0.5
 set slice_bits {4 3 2 1 0 h}
 set slice_pitch 6
 
+# PMOS mirror T5 T7, thick oxide, units of two fingers
+set mirror_w 19.5
+set mirror_l 10.4
+set mirror_units {T5 T7 T7 T5}
+
+# Tail copies T11, six units of two fingers, the diode T11d among them
+set tail_w 5
+set tail_l 2
+set tail_units {T11a T11b T11d T11c T11e T11f}
+
+# Cascodes T6c T10 and T5c T9, one generator cell a unit
+set ncas_w 5
+set ncas_l 2
+set ncas_units {T6c T10 T10 T6c}
+set pcas_w 5
+set pcas_l 1
+set pcas_units {T5c T9 T9 T5c}
+
+# Cascode bias T17 T12 T15
+set bias_p_w 0.5
+set bias_p_l 20
+set bias_n_w 0.5
+set bias_n_l 4.5
+
 # Placement
 set load_x 200
 set load_y 22
@@ -46,6 +70,17 @@ set dac_x 160
 set dac_y 97
 set slice_x 224
 set slice_y 84
+set mirror_x 330
+set mirror_y 100
+set tail_x 80
+set tail_y 62
+set ncas_x 270
+set cas_y 62
+set ncas_pitch 6
+set pcas_x 345
+set pcas_pitch 3.6
+set bias_x 364
+set bias_y 52
 
 # Drawing primitives, in um
 proc rect {layer x1 y1 x2 y2} {
@@ -512,6 +547,205 @@ proc switches {} {
 }
 
 switches
+
+# A row of two-finger units around shared drains with a dummy finger at each end. Sources and
+# dummy strips run to the rail on the side away from the gate contacts, drains take a via
+# onto their bus, and one gate bar joins every unit. Returns the gate bar's outer edge.
+proc shared_row {model w l units drains buses x y side rail} {
+    set n [expr {2 * [llength $units] + 2}]
+    set pad [expr {$l / 2.0 - 0.02}]
+    set strip_end [expr {$y + $side * ($w / 2.0 - 0.07)}]
+    set strip_back [expr {$y - $side * ($w / 2.0 - 0.07)}]
+    set pad_in [expr {$y + $side * ($w / 2.0 + 0.14)}]
+    set pad_out [expr {$y + $side * ($w / 2.0 + 0.30)}]
+    device $model $w $l $n $x $y [expr {$side > 0}] [expr {$side < 0}]
+    for {set j 0} {$j <= $n} {incr j} {
+        set sx [strip_x $x $l $n $j]
+        if {$j % 2 == 1 || $j == 0 || $j == $n} {
+            vwire metal1 $sx $rail $strip_back 0.26
+        } else {
+            set unit [lindex $units [expr {$j / 2 - 1}]]
+            via via1 $sx [expr {$y + [dict get $buses [dict get $drains $unit]]}]
+        }
+    }
+    tie_dummy $x $l $n 0 0 $strip_end $pad_in $pad_out
+    tie_dummy $x $l $n [expr {$n - 1}] $n $strip_end $pad_in $pad_out
+    rect metal1 [expr {[gate_x $x $l $n 1] - $pad}] $pad_in [expr {[gate_x $x $l $n [expr {$n - 2}]] + $pad}] $pad_out
+    dict for {net offset} $buses {
+        hwire metal2 [strip_x $x $l $n 2] [strip_x $x $l $n [expr {$n - 2}]] [expr {$y + $offset}]
+    }
+    return $pad_out
+}
+
+# PMOS mirror: gate contacts face down towards p5c, sources up to the tap rail
+proc mirror {} {
+    global mirror_w mirror_l mirror_units mirror_x mirror_y
+    set n [expr {2 * [llength $mirror_units] + 2}]
+    set left [expr {[strip_x $mirror_x $mirror_l $n 0] - 1.6}]
+    set right [expr {[strip_x $mirror_x $mirror_l $n $n] + 1.6}]
+    set rail [expr {$mirror_y + $mirror_w / 2.0 + 1.2}]
+    set bottom [expr {$mirror_y - $mirror_w / 2.0 - 1.8}]
+    rect nwell [expr {$left - 1.0}] [expr {$bottom - 1.0}] [expr {$right + 1.0}] [expr {$rail + 1.0}]
+    foreach {x1 y1 x2 y2} [list $left [expr {$rail - 0.3}] $right [expr {$rail + 0.3}] \
+            $left [expr {$bottom - 0.3}] $right [expr {$bottom + 0.3}] \
+            $left [expr {$bottom - 0.3}] [expr {$left + 0.6}] [expr {$rail + 0.3}] \
+            [expr {$right - 0.6}] [expr {$bottom - 0.3}] $right [expr {$rail + 0.3}]] {
+        rect hvnsd $x1 $y1 $x2 $y2
+        rect hvnsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+    shared_row sg13_hv_pmos $mirror_w $mirror_l $mirror_units [dict create T5 n5 T7 n7] \
+        [dict create n5 -3 n7 3] $mirror_x $mirror_y -1 $rail
+}
+
+# Tail copies: gate contacts on top, sources down to the tap rail
+proc tail_copies {} {
+    global tail_w tail_l tail_units tail_x tail_y
+    set n [expr {2 * [llength $tail_units] + 2}]
+    set left [expr {[strip_x $tail_x $tail_l $n 0] - 1.0}]
+    set right [expr {[strip_x $tail_x $tail_l $n $n] + 1.0}]
+    set rail [expr {$tail_y - $tail_w / 2.0 - 1.0}]
+    rect nwell [expr {$left - 0.6}] [expr {$rail - 0.7}] [expr {$right + 0.6}] [expr {$tail_y + $tail_w / 2.0 + 1.0}]
+    tap_rail n $left $right $rail
+    set drains [dict create T11a tail T11b tail T11c tail T11d ib_tail T11e tail T11f tail]
+    shared_row sg13_lv_pmos $tail_w $tail_l $tail_units $drains \
+        [dict create tail -1.2 ib_tail 1.2] $tail_x $tail_y 1 $rail
+}
+
+mirror
+tail_copies
+
+# Cascode pairs side by side on one set of buses, the cascode bias beside and below them
+set cas_bus_y [dict create n6 -1.8 n8 -0.6 n5 -1.8 n7 -0.6 p5c 0.6 out 1.8]
+set cas_nets [dict create T6c {n6 p5c} T10 {n8 out} T5c {n5 p5c} T9 {n7 out}]
+
+proc cascodes {} {
+    global ncas_w ncas_l ncas_units pcas_w pcas_l pcas_units bias_p_w bias_p_l bias_n_w \
+        bias_n_l ncas_x cas_y ncas_pitch pcas_x pcas_pitch bias_x bias_y cas_bus_y cas_nets \
+        mirror_x mirror_y mirror_w mirror_l mirror_units
+    set y $cas_y
+    set rail [expr {$y - 4.0}]
+    set pad_mid [expr {$y + $ncas_w / 2.0 + 0.22}]
+    set jog [expr {$y + $ncas_w / 2.0 + 0.22}]
+    set ncas_line [expr {$y + 4.0}]
+    set t15_x [expr {$ncas_x + 5 * $ncas_pitch + 7.5}]
+    set count [llength $ncas_units]
+
+    # NMOS cascodes: units of two fingers, source strips outside and drain in the middle
+    tap_rail p [expr {$ncas_x - 3.5}] [expr {$t15_x + 3.5}] $rail
+    for {set i 0} {$i <= $count + 1} {incr i} {
+        set ux [expr {$ncas_x + $i * $ncas_pitch}]
+        device sg13_hv_nmos $ncas_w $ncas_l 2 $ux $y 1 0
+        if {$i == 0 || $i == $count + 1} {
+            rect metal1 [expr {$ux - 2.51}] [expr {$rail + 0.15}] [expr {$ux + 2.51}] \
+                [expr {$y + $ncas_w / 2.0 + 0.30}]
+            continue
+        }
+        lassign [dict get $cas_nets [lindex $ncas_units [expr {$i - 1}]]] source drain
+        via via1 [expr {$ux - 2.38}] [expr {$y + [dict get $cas_bus_y $source]}]
+        via via1 [expr {$ux + 2.38}] [expr {$y + [dict get $cas_bus_y $source]}]
+        via via1 $ux [expr {$y + [dict get $cas_bus_y $drain]}]
+    }
+    set first [expr {$ncas_x + $ncas_pitch}]
+    set last [expr {$ncas_x + $count * $ncas_pitch}]
+    rect metal1 [expr {$first - 2.17}] [expr {$y + $ncas_w / 2.0 + 0.14}] [expr {$last + 2.17}] \
+        [expr {$y + $ncas_w / 2.0 + 0.30}]
+    foreach net {n6 n8} {
+        hwire metal2 [expr {$first - 2.7}] [expr {$last + 2.7}] [expr {$y + [dict get $cas_bus_y $net]}]
+    }
+
+    # T15, diode on ncas
+    device sg13_hv_nmos $bias_n_w $bias_n_l 1 $t15_x $y 1 0
+    set t15_s [strip_x $t15_x $bias_n_l 1 0]
+    set t15_d [strip_x $t15_x $bias_n_l 1 1]
+    vwire metal1 $t15_s [expr {$rail + 0.15}] [expr {$y - $bias_n_w / 2.0 + 0.07}] 0.26
+    tie_dummy $t15_x $bias_n_l 1 0 1 [expr {$y + $bias_n_w / 2.0 - 0.07}] \
+        [expr {$y + $bias_n_w / 2.0 + 0.14}] [expr {$y + $bias_n_w / 2.0 + 0.30}]
+    vwire metal1 $t15_d [expr {$y + $bias_n_w / 2.0 + 0.2}] $jog 0.26
+    via via1 $t15_d $jog
+    via via1 [expr {$last + 1.19}] $jog
+    hwire metal2 [expr {$last + 1.19}] $t15_d $jog
+    vwire metal2 $t15_d $jog $ncas_line
+
+    # PMOS cascodes in the well with the bias diodes
+    set count [llength $pcas_units]
+    set pfirst [expr {$pcas_x + $pcas_pitch}]
+    set plast [expr {$pcas_x + $count * $pcas_pitch}]
+    rect nwell [expr {$pcas_x - 3.0}] [expr {$bias_y - 3.2}] [expr {$bias_x + $bias_p_l / 2.0 + 2.0}] \
+        [expr {$y + $pcas_w / 2.0 + 1.0}]
+    tap_rail n [expr {$pcas_x - 2.5}] [expr {$plast + $pcas_pitch + 2.5}] $rail
+    set sx [expr {$pcas_l / 2.0 + 0.19}]
+    for {set i 0} {$i <= $count + 1} {incr i} {
+        set ux [expr {$pcas_x + $i * $pcas_pitch}]
+        device sg13_lv_pmos $pcas_w $pcas_l 1 $ux $y 1 0
+        if {$i == 0 || $i == $count + 1} {
+            rect metal1 [expr {$ux - $sx - 0.13}] [expr {$rail + 0.15}] [expr {$ux + $sx + 0.13}] \
+                [expr {$y + $pcas_w / 2.0 + 0.30}]
+            continue
+        }
+        lassign [dict get $cas_nets [lindex $pcas_units [expr {$i - 1}]]] source drain
+        via via1 [expr {$ux - $sx}] [expr {$y + [dict get $cas_bus_y $source]}]
+        via via1 [expr {$ux + $sx}] [expr {$y + [dict get $cas_bus_y $drain]}]
+    }
+    rect metal1 [expr {$pfirst - $pcas_l / 2.0 + 0.02}] [expr {$y + $pcas_w / 2.0 + 0.14}] \
+        [expr {$plast + $pcas_l / 2.0 - 0.02}] [expr {$y + $pcas_w / 2.0 + 0.30}]
+    foreach net {n5 n7} {
+        hwire metal2 [expr {$pfirst - 1.0}] [expr {$plast + 1.0}] [expr {$y + [dict get $cas_bus_y $net]}]
+    }
+
+    # p5c and out run through both pairs, out on to the right edge
+    hwire metal2 [expr {$first - 2.7}] [expr {$plast + 1.0}] [expr {$y + [dict get $cas_bus_y p5c]}]
+    hwire metal2 [expr {$first - 2.7}] [expr {$bias_x + $bias_p_l / 2.0 + 6.0}] [expr {$y + [dict get $cas_bus_y out]}]
+    label_port out metal2 [expr {$bias_x + $bias_p_l / 2.0 + 5.8}] [expr {$y + [dict get $cas_bus_y out]}]
+
+    # T12 below the tap rail with its contact underneath, T17 above, both sources on the rail
+    set t12_y [expr {$bias_y - 2.0}]
+    set t17_y [expr {$bias_y + 2.0}]
+    tap_rail n [expr {$bias_x - $bias_p_l / 2.0 - 1.0}] [expr {$bias_x + $bias_p_l / 2.0 + 1.0}] $bias_y
+    device sg13_lv_pmos $bias_p_w $bias_p_l 1 $bias_x $t12_y 0 1
+    device sg13_lv_pmos $bias_p_w $bias_p_l 1 $bias_x $t17_y 1 0
+    set bs [strip_x $bias_x $bias_p_l 1 0]
+    set bd [strip_x $bias_x $bias_p_l 1 1]
+    vwire metal1 $bs [expr {$t12_y + $bias_p_w / 2.0 - 0.07}] $bias_y 0.26
+    vwire metal1 $bs $bias_y [expr {$t17_y - $bias_p_w / 2.0 + 0.07}] 0.26
+    tie_dummy $bias_x $bias_p_l 1 0 1 [expr {$t17_y + $bias_p_w / 2.0 - 0.07}] \
+        [expr {$t17_y + $bias_p_w / 2.0 + 0.14}] [expr {$t17_y + $bias_p_w / 2.0 + 0.30}]
+    set t12_gate [expr {$t12_y - $bias_p_w / 2.0 - 0.65}]
+    vwire metal1 $bias_x $t12_gate [expr {$t12_y - $bias_p_w / 2.0 - 0.2}] 0.26
+    via via1 $bias_x $t12_gate
+    via via1 $bd $t17_y
+    via via1 $bd $t12_y
+
+    # ib_casc: PMOS cascode gates, T17, T12's gate
+    set casc_x [expr {$plast + $pcas_pitch + 5.0}]
+    via via1 $plast $jog
+    to_spine $plast $jog $casc_x
+    to_spine $bd $t17_y $casc_x
+    to_spine $bias_x $t12_gate $casc_x
+    vwire metal3 $casc_x $t12_gate $jog
+    label_port ib_casc metal3 $casc_x [expr {$t12_gate + 0.5}]
+
+    # ncas: NMOS cascode gates, T15, T12's drain
+    set ncas_x2 [expr {$bd + 2.0}]
+    hwire metal2 $t15_d $ncas_x2 $ncas_line
+    via via2 $ncas_x2 $ncas_line
+    vwire metal3 $ncas_x2 $t12_y $ncas_line
+    to_spine $bd $t12_y $ncas_x2
+
+    # n5 and n7 up to the PMOS mirror's drains, p5c up to its gates
+    set n [expr {2 * [llength $mirror_units] + 2}]
+    set mirror_bar [expr {$mirror_y - $mirror_w / 2.0 - 0.22}]
+    foreach {net ux offset} [list n5 [expr {$pfirst + 1.8}] -3 n7 [expr {$pfirst + 5.4}] 3] {
+        via via2 $ux [expr {$y + [dict get $cas_bus_y $net]}]
+        via via2 $ux [expr {$mirror_y + $offset}]
+        vwire metal3 $ux [expr {$y + [dict get $cas_bus_y $net]}] [expr {$mirror_y + $offset}]
+    }
+    set gx [gate_x $mirror_x $mirror_l $n 5]
+    via via2 $gx [expr {$y + [dict get $cas_bus_y p5c]}]
+    stack $gx $mirror_bar 1 3
+    vwire metal3 $gx [expr {$y + [dict get $cas_bus_y p5c]}] $mirror_bar
+}
+
+cascodes
 
 select top cell
 gds write core.gds
