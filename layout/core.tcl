@@ -37,10 +37,10 @@ set inverter_l 0.5
 set slice_bits {4 3 2 1 0 h}
 set slice_pitch 6
 
-# PMOS mirror T5 T7, thick oxide, units of two fingers
+# PMOS mirror T5 T7, thick oxide, units of two fingers in two rows
 set mirror_w 19.5
 set mirror_l 10.4
-set mirror_units {T5 T7 T7 T5}
+set mirror_units {{T5 T7 T7 T5} {T7 T5 T5 T7}}
 
 # Tail copies T11, six units of two fingers, the diode T11d among them
 set tail_w 5
@@ -71,7 +71,8 @@ set dac_y 97
 set slice_x 224
 set slice_y 84
 set mirror_x 330
-set mirror_y 100
+set mirror_y 92
+set mirror_rows 12
 set tail_x 80
 set tail_y 62
 set ncas_x 270
@@ -577,24 +578,30 @@ proc shared_row {model w l units drains buses x y side rail} {
     return $pad_out
 }
 
-# PMOS mirror: gate contacts face down towards p5c, sources up to the tap rail
+# PMOS mirror: two rows, B A A B under A B B A, gate contacts facing down towards p5c and
+# sources up to the tap rail over each row
 proc mirror {} {
-    global mirror_w mirror_l mirror_units mirror_x mirror_y
-    set n [expr {2 * [llength $mirror_units] + 2}]
+    global mirror_w mirror_l mirror_units mirror_x mirror_y mirror_rows
+    set n [expr {2 * [llength [lindex $mirror_units 0]] + 2}]
     set left [expr {[strip_x $mirror_x $mirror_l $n 0] - 1.6}]
     set right [expr {[strip_x $mirror_x $mirror_l $n $n] + 1.6}]
-    set rail [expr {$mirror_y + $mirror_w / 2.0 + 1.2}]
-    set bottom [expr {$mirror_y - $mirror_w / 2.0 - 1.8}]
-    rect nwell [expr {$left - 1.0}] [expr {$bottom - 1.0}] [expr {$right + 1.0}] [expr {$rail + 1.0}]
-    foreach {x1 y1 x2 y2} [list $left [expr {$rail - 0.3}] $right [expr {$rail + 0.3}] \
+    set top [expr {$mirror_y + $mirror_rows + $mirror_w / 2.0 + 1.2}]
+    set middle [expr {$mirror_y - $mirror_rows + $mirror_w / 2.0 + 1.2}]
+    set bottom [expr {$mirror_y - $mirror_rows - $mirror_w / 2.0 - 1.8}]
+    rect nwell [expr {$left - 1.0}] [expr {$bottom - 1.0}] [expr {$right + 1.0}] [expr {$top + 1.0}]
+    foreach {x1 y1 x2 y2} [list $left [expr {$top - 0.3}] $right [expr {$top + 0.3}] \
+            $left [expr {$middle - 0.3}] $right [expr {$middle + 0.3}] \
             $left [expr {$bottom - 0.3}] $right [expr {$bottom + 0.3}] \
-            $left [expr {$bottom - 0.3}] [expr {$left + 0.6}] [expr {$rail + 0.3}] \
-            [expr {$right - 0.6}] [expr {$bottom - 0.3}] $right [expr {$rail + 0.3}]] {
+            $left [expr {$bottom - 0.3}] [expr {$left + 0.6}] [expr {$top + 0.3}] \
+            [expr {$right - 0.6}] [expr {$bottom - 0.3}] $right [expr {$top + 0.3}]] {
         rect hvnsd $x1 $y1 $x2 $y2
         rect hvnsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
     }
-    shared_row sg13_hv_pmos $mirror_w $mirror_l $mirror_units [dict create T5 n5 T7 n7] \
-        [dict create n5 -3 n7 3] $mirror_x $mirror_y -1 $rail
+    set drains [dict create T5 n5 T7 n7]
+    foreach units $mirror_units offset [list $mirror_rows -$mirror_rows] rail [list $top $middle] {
+        shared_row sg13_hv_pmos $mirror_w $mirror_l $units $drains [dict create n5 -3 n7 3] \
+            $mirror_x [expr {$mirror_y + $offset}] -1 $rail
+    }
 }
 
 # Tail copies: gate contacts on top, sources down to the tap rail
@@ -621,7 +628,7 @@ set cas_nets [dict create T6c {n6 p5c} T10 {n8 out} T5c {n5 p5c} T9 {n7 out}]
 proc cascodes {} {
     global ncas_w ncas_l ncas_units pcas_w pcas_l pcas_units bias_p_w bias_p_l bias_n_w \
         bias_n_l ncas_x cas_y ncas_pitch pcas_x pcas_pitch bias_x bias_y cas_bus_y cas_nets \
-        mirror_x mirror_y mirror_w mirror_l mirror_units
+        mirror_x mirror_y mirror_w mirror_l mirror_units mirror_rows
     set y $cas_y
     set rail [expr {$y - 4.0}]
     set pad_mid [expr {$y + $ncas_w / 2.0 + 0.22}]
@@ -731,21 +738,114 @@ proc cascodes {} {
     vwire metal3 $ncas_x2 $t12_y $ncas_line
     to_spine $bd $t12_y $ncas_x2
 
-    # n5 and n7 up to the PMOS mirror's drains, p5c up to its gates
-    set n [expr {2 * [llength $mirror_units] + 2}]
-    set mirror_bar [expr {$mirror_y - $mirror_w / 2.0 - 0.22}]
+    # n5 and n7 up through both rows of the PMOS mirror, p5c to both rows' gate bars
+    set n [expr {2 * [llength [lindex $mirror_units 0]] + 2}]
     foreach {net ux offset} [list n5 [expr {$pfirst + 1.8}] -3 n7 [expr {$pfirst + 5.4}] 3] {
         via via2 $ux [expr {$y + [dict get $cas_bus_y $net]}]
-        via via2 $ux [expr {$mirror_y + $offset}]
-        vwire metal3 $ux [expr {$y + [dict get $cas_bus_y $net]}] [expr {$mirror_y + $offset}]
+        foreach row [list -$mirror_rows $mirror_rows] {
+            via via2 $ux [expr {$mirror_y + $row + $offset}]
+        }
+        vwire metal3 $ux [expr {$y + [dict get $cas_bus_y $net]}] [expr {$mirror_y + $mirror_rows + $offset}]
     }
     set gx [gate_x $mirror_x $mirror_l $n 5]
     via via2 $gx [expr {$y + [dict get $cas_bus_y p5c]}]
-    stack $gx $mirror_bar 1 3
-    vwire metal3 $gx [expr {$y + [dict get $cas_bus_y p5c]}] $mirror_bar
+    foreach row [list -$mirror_rows $mirror_rows] {
+        stack $gx [expr {$mirror_y + $row - $mirror_w / 2.0 - 0.22}] 1 3
+    }
+    vwire metal3 $gx [expr {$y + [dict get $cas_bus_y p5c]}] [expr {$mirror_y + $mirror_rows - $mirror_w / 2.0 - 0.22}]
 }
 
 cascodes
+
+# Wiring between the groups
+proc wiring {} {
+    global quad_x quad_y quad_l quad_fingers load_x load_y load_l load_fingers load_bus_y \
+        tail_x tail_y tail_l tail_w tail_units slice_x slice_y slice_bits slice_pitch \
+        ncas_x ncas_pitch cas_y cas_bus_y dac_x dac_y dac_pitch_x dac_pitch_y mirror_x mirror_y mirror_w \
+        mirror_l mirror_units mirror_rows pcas_x bias_x bias_y
+    set quad_n [expr {2 * $quad_fingers + 2}]
+
+    # quad drains down to the load buses, one drop a half row
+    foreach {offset finger net} {14.8 8 trim_l 14.8 24 trim_r -14.8 9 trim_r -14.8 25 trim_l} {
+        set x [gate_x $quad_x $quad_l $quad_n $finger]
+        set y1 [expr {$quad_y + $offset - 6}]
+        set y2 [expr {$load_y + [dict get $load_bus_y $net]}]
+        via via2 $x $y1
+        via via2 $x $y2
+        vwire metal3 $x $y2 $y1
+    }
+
+    # tail from the tail copies to the quad's ring, ib_tail diode and port
+    set n [expr {2 * [llength $tail_units] + 2}]
+    set ring [expr {[strip_x $quad_x $quad_l $quad_n $quad_n] + 1.8}]
+    set tail_bus [expr {$tail_y - 1.2}]
+    set ib_bus [expr {$tail_y + 1.2}]
+    hwire metal2 $ring [strip_x $tail_x $tail_l $n 2] $tail_bus
+    via via1 $ring $tail_bus
+    set gx [gate_x $tail_x $tail_l $n 2]
+    set bar [expr {$tail_y + $tail_w / 2.0 + 0.22}]
+    via via1 $gx $bar
+    vwire metal2 $gx $ib_bus $bar
+    label_port ib_tail metal2 [strip_x $tail_x $tail_l $n [expr {$n - 2}]] $ib_bus
+
+    # steering outputs down to the load buses
+    set right [expr {$slice_x + [llength $slice_bits] * $slice_pitch}]
+    foreach {net y dx} [list trim_r [expr {$slice_y - 1.2}] 1.5 trim_l [expr {$slice_y - 2.0}] 3.0] {
+        set x [expr {$right + $dx}]
+        hwire metal2 $right [expr {$x + 0.15}] $y
+        via via2 $x $y
+        via via2 $x [expr {$load_y + [dict get $load_bus_y $net]}]
+        vwire metal3 $x [expr {$load_y + [dict get $load_bus_y $net]}] $y
+    }
+
+    # DAC reference port
+    label_port ib_dac metal3 [expr {[track_x 0 ib_dac] - 0.3}] [dac_bus_y ib_dac]
+
+    # cascode sources down to the load buses
+    foreach {net dx} {n6 3.0 n8 9.0} {
+        set x [expr {$ncas_x + $ncas_pitch + $dx}]
+        set y1 [expr {$cas_y + [dict get $cas_bus_y $net]}]
+        set y2 [expr {$load_y + [dict get $load_bus_y $net]}]
+        via via2 $x $y1
+        via via2 $x $y2
+        vwire metal3 $x $y2 $y1
+    }
+
+    # supplies on Metal4: vdd from the top, vss from the load ring's bottom side
+    set vdd_y [expr {$dac_y + 5 * $dac_pitch_y + 4.0}]
+    set vss_y [expr {$load_y - 14.3}]
+    set left [expr {[strip_x $load_x $load_l $load_fingers 0] - 1.8}]
+    set far [expr {[strip_x $load_x $load_l $load_fingers $load_fingers] + 1.8}]
+    hwire metal4 [expr {$tail_x - 16}] $far $vdd_y 0.6
+    hwire metal4 $left $far $vss_y 0.6
+    label_port vdd metal4 [expr {$tail_x - 15.5}] $vdd_y
+    label_port vss metal4 [expr {$left + 0.5}] $vss_y
+        set vdd_taps [list \
+        [expr {$tail_x + 16}] [expr {$tail_y - $tail_w / 2.0 - 1.0}] \
+        [expr {$dac_x - 4 * $dac_pitch_x - 0.9}] $dac_y \
+        [expr {$dac_x + 4 * $dac_pitch_x + 0.9}] $dac_y \
+        [expr {$right - 1.5}] [expr {$slice_y + 2.1}] \
+        [expr {$mirror_x - 30}] [expr {$mirror_y + $mirror_rows + $mirror_w / 2.0 + 1.2}] \
+        [expr {$mirror_x + 30}] [expr {$mirror_y + $mirror_rows + $mirror_w / 2.0 + 1.2}] \
+        [expr {$bias_x - 8}] [expr {$cas_y - 4.0}] \
+        [expr {$bias_x - 8}] $bias_y]
+    foreach {x y} $vdd_taps {
+        stack $x $y 1 4
+        vwire metal4 $x $y $vdd_y 0.6
+    }
+    set vss_taps [list \
+        [expr {$right - 0.5}] [expr {$slice_y + 3.6 + 2.5}] \
+        [expr {$ncas_x - 2.0}] [expr {$cas_y - 4.0}]]
+    foreach {x y} $vss_taps {
+        stack $x $y 1 4
+        vwire metal4 $x $vss_y $y 0.6
+    }
+    foreach x [list [expr {$left + 2.0}] $load_x [expr {$far - 2.0}]] {
+        stack $x $vss_y 1 4
+    }
+}
+
+wiring
 
 select top cell
 gds write core.gds
