@@ -5,6 +5,7 @@ set quad_w 25
 set quad_l 1
 set quad_fingers 16
 set quad_dummy_w 2
+set quad_row 14.8
 
 # Loads and mirrors T2 T4 T6 T8, four fingers a device in units of two
 set load_w 26.25
@@ -141,11 +142,11 @@ proc gate_x {x l fingers i} {
 
 # Joins a dummy finger's gate contact to its outer strip
 proc tie_dummy {x l fingers i j y_strip y_pad1 y_pad2} {
-    set sx [strip_x $x $l $fingers $j]
-    set gx [gate_x $x $l $fingers $i]
+    set strip [strip_x $x $l $fingers $j]
+    set gate [gate_x $x $l $fingers $i]
     set pad [expr {$l / 2.0 - 0.02}]
-    rect metal1 [expr {$sx - 0.13}] $y_strip [expr {$sx + 0.13}] $y_pad2
-    rect metal1 $sx $y_pad1 [expr {$gx + ($gx > $sx ? $pad : -$pad)}] $y_pad2
+    rect metal1 [expr {$strip - 0.13}] $y_strip [expr {$strip + 0.13}] $y_pad2
+    rect metal1 $strip $y_pad1 [expr {$gate + ($gate > $strip ? $pad : -$pad)}] $y_pad2
 }
 
 cellname create core
@@ -189,8 +190,8 @@ proc loads {} {
     # sources and dummy strips down to the rail
     for {set j 0} {$j <= $n} {incr j} {
         if {$j % 2 == 1 || $j == 0 || $j == $n} {
-            set sx [strip_x $x $l $n $j]
-            rect metal1 [expr {$sx - 0.13}] [expr {$bottom + 0.3}] [expr {$sx + 0.13}] $strip_bottom
+            set strip [strip_x $x $l $n $j]
+            rect metal1 [expr {$strip - 0.13}] [expr {$bottom + 0.3}] [expr {$strip + 0.13}] $strip_bottom
         }
     }
     tie_dummy $x $l $n 0 0 $strip_top $pad_bottom $pad_top
@@ -209,35 +210,34 @@ proc loads {} {
     # units of two fingers around a shared drain
     set k 0
     foreach unit $load_units {
-        set dx [strip_x $x $l $n [expr {2 * $k + 2}]]
-        via via1 $dx [expr {$y + [dict get $load_bus_y [dict get $load_drain $unit]]}]
+        set drain_x [strip_x $x $l $n [expr {2 * $k + 2}]]
+        via via1 $drain_x [expr {$y + [dict get $load_bus_y [dict get $load_drain $unit]]}]
         set gate_y [expr {$y + [dict get $load_gate_y [dict get $load_gate $unit]]}]
         rect metal1 [expr {[gate_x $x $l $n [expr {2 * $k + 1}]] - $pad}] $pad_bottom \
             [expr {[gate_x $x $l $n [expr {2 * $k + 2}]] + $pad}] $pad_top
-        vwire metal1 $dx $pad_bottom $gate_y 0.26
-        via via1 $dx $gate_y
+        vwire metal1 $drain_x $pad_bottom $gate_y 0.26
+        via via1 $drain_x $gate_y
         incr k
     }
 
     # diode connections of T2 and T4 at the row ends
     foreach {net i} [list trim_l 0 trim_r [expr {$n - 1}]] {
-        set jx [gate_x $x $l $n $i]
+        set jumper_x [gate_x $x $l $n $i]
         set y1 [expr {$y + [dict get $load_bus_y $net]}]
         set y2 [expr {$y + [dict get $load_gate_y $net]}]
-        via via2 $jx $y1
-        via via2 $jx $y2
-        vwire metal3 $jx $y1 $y2
+        via via2 $jumper_x $y1
+        via via2 $jumper_x $y2
+        vwire metal3 $jumper_x $y1 $y2
     }
 }
 
 loads
 
-# Input quad: rows A B over B A, a dummy finger at each row end and a dummy row above and
+# Input quad: T1a T3a over T3b T1b, a dummy finger at each row end and a dummy row above and
 # below, all in one well on tail with its tap ring
-set quad_rows [list [list 14.8 trim_l inm trim_r inp] [list -14.8 trim_r inp trim_l inm]]
 
 proc quad {} {
-    global quad_w quad_l quad_fingers quad_dummy_w quad_x quad_y quad_rows
+    global quad_w quad_l quad_fingers quad_dummy_w quad_x quad_y quad_row
     set x $quad_x
     set y $quad_y
     set l $quad_l
@@ -246,7 +246,7 @@ proc quad {} {
     set half_strip [expr {$quad_w / 2.0 - 0.07}]
     set pad_in [expr {$quad_w / 2.0 + 0.14}]
     set pad_out [expr {$quad_w / 2.0 + 0.30}]
-    set dummy_y [expr {14.8 + $quad_w / 2.0 + 0.30 + 1.0 + $quad_dummy_w / 2.0 + 0.30}]
+    set dummy_y [expr {$quad_row + $quad_w / 2.0 + 0.30 + 1.0 + $quad_dummy_w / 2.0 + 0.30}]
 
     # well and tap ring
     set left [expr {[strip_x $x $l $n 0] - 2.1}]
@@ -268,40 +268,39 @@ proc quad {} {
 
     # dummy rows, every terminal on one sheet of Metal1 joined to the ring
     foreach side {1 -1} {
-        set dy [expr {$y + $side * $dummy_y}]
-        device sg13_hv_pmos $quad_dummy_w $l $n $x $dy
-        rect metal1 [expr {$left + 0.3}] [expr {$dy - $quad_dummy_w / 2.0 - 0.30}] \
-            [expr {$right - 0.3}] [expr {$dy + $quad_dummy_w / 2.0 + 0.30}]
+        set dummy_center [expr {$y + $side * $dummy_y}]
+        device sg13_hv_pmos $quad_dummy_w $l $n $x $dummy_center
+        rect metal1 [expr {$left + 0.3}] [expr {$dummy_center - $quad_dummy_w / 2.0 - 0.30}] \
+            [expr {$right - 0.3}] [expr {$dummy_center + $quad_dummy_w / 2.0 + 0.30}]
     }
 
     # main rows
-    foreach row $quad_rows {
-        lassign $row offset left_drain left_gate right_drain right_gate
-        set ry [expr {$y + $offset}]
-        device sg13_hv_pmos $quad_w $l $n $x $ry
-        set tail_y [expr {$ry + 6}]
-        set drain_y [expr {$ry - 6}]
+    foreach offset [list $quad_row -$quad_row] {
+        set row_y [expr {$y + $offset}]
+        device sg13_hv_pmos $quad_w $l $n $x $row_y
+        set tail_y [expr {$row_y + 6}]
+        set drain_y [expr {$row_y - 6}]
         hwire metal2 [expr {$left + 0.3}] [expr {$right - 0.3}] $tail_y
         via via1 [expr {$left + 0.3}] $tail_y
         via via1 [expr {$right - 0.3}] $tail_y
         for {set j 0} {$j <= $n} {incr j} {
-            set sx [strip_x $x $l $n $j]
+            set strip [strip_x $x $l $n $j]
             if {$j % 2 == 1 || $j == 0 || $j == $n} {
-                via via1 $sx $tail_y
+                via via1 $strip $tail_y
             } else {
-                via via1 $sx $drain_y
+                via via1 $strip $drain_y
             }
         }
         hwire metal2 [strip_x $x $l $n 2] [strip_x $x $l $n $quad_fingers] $drain_y
         hwire metal2 [strip_x $x $l $n [expr {$quad_fingers + 2}]] [strip_x $x $l $n [expr {$n - 2}]] $drain_y
-        tie_dummy $x $l $n 0 0 [expr {$ry + $half_strip}] [expr {$ry + $pad_in}] [expr {$ry + $pad_out}]
-        tie_dummy $x $l $n [expr {$n - 1}] $n [expr {$ry + $half_strip}] \
-            [expr {$ry + $pad_in}] [expr {$ry + $pad_out}]
+        tie_dummy $x $l $n 0 0 [expr {$row_y + $half_strip}] [expr {$row_y + $pad_in}] [expr {$row_y + $pad_out}]
+        tie_dummy $x $l $n [expr {$n - 1}] $n [expr {$row_y + $half_strip}] \
+            [expr {$row_y + $pad_in}] [expr {$row_y + $pad_out}]
 
         # gate bars on the contacts that face the centre
         set inner [expr {$offset > 0 ? -1 : 1}]
-        set bar1 [expr {$ry + $inner * $pad_in}]
-        set bar2 [expr {$ry + $inner * $pad_out}]
+        set bar1 [expr {$row_y + $inner * $pad_in}]
+        set bar2 [expr {$row_y + $inner * $pad_out}]
         rect metal1 [expr {[gate_x $x $l $n 1] - $pad}] $bar1 \
             [expr {[gate_x $x $l $n $quad_fingers] + $pad}] $bar2
         rect metal1 [expr {[gate_x $x $l $n [expr {$quad_fingers + 1}]] - $pad}] $bar1 \
@@ -309,28 +308,28 @@ proc quad {} {
     }
 
     # gates cross at the centre, inm on Metal2 and inp on Metal3, equal in length
-    set xl [gate_x $x $l $n $quad_fingers]
-    set xr [gate_x $x $l $n [expr {$quad_fingers + 1}]]
-    set bar_top [expr {$y + 14.8 - $pad_in}]
-    set bar_bottom [expr {$y - 14.8 + $pad_in}]
-    foreach gx [list $xl $xr] {
-        vwire metal1 $gx [expr {$y + 0.8}] $bar_top 0.26
-        vwire metal1 $gx $bar_bottom [expr {$y - 0.8}] 0.26
+    set gate_left [gate_x $x $l $n $quad_fingers]
+    set gate_right [gate_x $x $l $n [expr {$quad_fingers + 1}]]
+    set bar_top [expr {$y + $quad_row - $pad_in}]
+    set bar_bottom [expr {$y - $quad_row + $pad_in}]
+    foreach gate [list $gate_left $gate_right] {
+        vwire metal1 $gate [expr {$y + 0.8}] $bar_top 0.26
+        vwire metal1 $gate $bar_bottom [expr {$y - 0.8}] 0.26
     }
-    via via1 $xl [expr {$y + 0.8}]
-    via via1 $xr [expr {$y - 0.8}]
-    vwire metal2 $xl [expr {$y + 0.25}] [expr {$y + 0.8}]
-    hwire metal2 $xl $xr [expr {$y + 0.25}]
-    vwire metal2 $xr [expr {$y - 0.8}] [expr {$y + 0.25}]
-    stack $xr [expr {$y + 0.8}] 1 3
-    stack $xl [expr {$y - 0.8}] 1 3
-    vwire metal3 $xr [expr {$y - 0.25}] [expr {$y + 0.8}]
-    hwire metal3 $xl $xr [expr {$y - 0.25}]
-    vwire metal3 $xl [expr {$y - 0.8}] [expr {$y - 0.25}]
+    via via1 $gate_left [expr {$y + 0.8}]
+    via via1 $gate_right [expr {$y - 0.8}]
+    vwire metal2 $gate_left [expr {$y + 0.25}] [expr {$y + 0.8}]
+    hwire metal2 $gate_left $gate_right [expr {$y + 0.25}]
+    vwire metal2 $gate_right [expr {$y - 0.8}] [expr {$y + 0.25}]
+    stack $gate_right [expr {$y + 0.8}] 1 3
+    stack $gate_left [expr {$y - 0.8}] 1 3
+    vwire metal3 $gate_right [expr {$y - 0.25}] [expr {$y + 0.8}]
+    hwire metal3 $gate_left $gate_right [expr {$y - 0.25}]
+    vwire metal3 $gate_left [expr {$y - 0.8}] [expr {$y - 0.25}]
 
     # inputs leave on the left between the rows
-    hwire metal2 [expr {$left - 1.5}] $xl [expr {$y + 0.8}]
-    hwire metal2 [expr {$left - 1.5}] $xl [expr {$y - 0.8}]
+    hwire metal2 [expr {$left - 1.5}] $gate_left [expr {$y + 0.8}]
+    hwire metal2 [expr {$left - 1.5}] $gate_left [expr {$y - 0.8}]
     label_port inm metal2 [expr {$left - 1.35}] [expr {$y + 0.8}]
     label_port inp metal2 [expr {$left - 1.35}] [expr {$y - 0.8}]
 }
@@ -365,45 +364,45 @@ proc dac {} {
 
     # tap rails under every row and above the top one, joined at both sides
     for {set row 0} {$row <= $rows} {incr row} {
-        set ry [expr {$dac_y + ($row - $rows / 2.0) * $dac_pitch_y}]
-        rect nsd $left [expr {$ry - 0.3}] $right [expr {$ry + 0.3}]
-        rect nsc [expr {$left + 0.15}] [expr {$ry - 0.15}] [expr {$right - 0.15}] [expr {$ry + 0.15}]
+        set rail_y [expr {$dac_y + ($row - $rows / 2.0) * $dac_pitch_y}]
+        rect nsd $left [expr {$rail_y - 0.3}] $right [expr {$rail_y + 0.3}]
+        rect nsc [expr {$left + 0.15}] [expr {$rail_y - 0.15}] [expr {$right - 0.15}] [expr {$rail_y + 0.15}]
     }
-    foreach sx [list $left [expr {$right - 0.6}]] {
-        rect nsd $sx [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.3}] [expr {$sx + 0.6}] \
+    foreach strap_x [list $left [expr {$right - 0.6}]] {
+        rect nsd $strap_x [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.3}] [expr {$strap_x + 0.6}] \
             [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.3}]
-        rect nsc [expr {$sx + 0.15}] [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.15}] \
-            [expr {$sx + 0.45}] [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.15}]
+        rect nsc [expr {$strap_x + 0.15}] [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.15}] \
+            [expr {$strap_x + 0.45}] [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.15}]
     }
 
     for {set row 0} {$row < $rows} {incr row} {
-        set uy [expr {$dac_y + ($row + 0.5 - $rows / 2.0) * $dac_pitch_y}]
-        set rail [expr {$uy - 0.5 * $dac_pitch_y + 0.15}]
+        set unit_y [expr {$dac_y + ($row + 0.5 - $rows / 2.0) * $dac_pitch_y}]
+        set rail [expr {$unit_y - 0.5 * $dac_pitch_y + 0.15}]
         if {$row == 0 || $row == $rows - 1} {
             set line [string repeat - $columns]
         } else {
             set line "-[string trim [lindex $dac_map [expr {$rows - 2 - $row}]]]-"
         }
         for {set column 0} {$column < $columns} {incr column} {
-            set ux [expr {$dac_x + ($column + 0.5 - $columns / 2.0) * $dac_pitch_x}]
+            set unit_x [expr {$dac_x + ($column + 0.5 - $columns / 2.0) * $dac_pitch_x}]
             set kind [string index $line $column]
-            device sg13_lv_pmos $unit_w $l 1 $ux $uy 1 0
-            set source [strip_x $ux $l 1 0]
-            set drain [strip_x $ux $l 1 1]
-            set strip_bottom [expr {$uy - $unit_w / 2.0 + 0.07}]
-            set strip_top [expr {$uy + $unit_w / 2.0 - 0.07}]
-            set pad_bottom [expr {$uy + $unit_w / 2.0 + 0.14}]
-            set pad_top [expr {$uy + $unit_w / 2.0 + 0.30}]
+            device sg13_lv_pmos $unit_w $l 1 $unit_x $unit_y 1 0
+            set source [strip_x $unit_x $l 1 0]
+            set drain [strip_x $unit_x $l 1 1]
+            set strip_bottom [expr {$unit_y - $unit_w / 2.0 + 0.07}]
+            set strip_top [expr {$unit_y + $unit_w / 2.0 - 0.07}]
+            set pad_bottom [expr {$unit_y + $unit_w / 2.0 + 0.14}]
+            set pad_top [expr {$unit_y + $unit_w / 2.0 + 0.30}]
             vwire metal1 $source $rail $strip_bottom 0.26
             if {$kind eq "-"} {
                 vwire metal1 $drain $rail $strip_bottom 0.26
-                tie_dummy $ux $l 1 0 0 $strip_top $pad_bottom $pad_top
+                tie_dummy $unit_x $l 1 0 0 $strip_top $pad_bottom $pad_top
                 continue
             }
             set net [dict get $dac_drain $kind]
-            hwire metal1 [track_x [expr {$column - 1}] $net] $drain $uy 0.26
-            via via1 [track_x [expr {$column - 1}] $net] $uy
-            rect metal1 [expr {$ux - $l / 2.0 + 0.02}] $pad_bottom [expr {$ux + $l / 2.0 - 0.02}] \
+            hwire metal1 [track_x [expr {$column - 1}] $net] $drain $unit_y 0.26
+            via via1 [track_x [expr {$column - 1}] $net] $unit_y
+            rect metal1 [expr {$unit_x - $l / 2.0 + 0.02}] $pad_bottom [expr {$unit_x + $l / 2.0 - 0.02}] \
                 [expr {$pad_bottom + 0.3}]
             via via1 [track_x [expr {$column - 1}] ib_dac] [expr {$pad_bottom + 0.15}]
         }
@@ -413,12 +412,12 @@ proc dac {} {
     set bus_left [expr {[track_x 0 ib_dac] - 0.5}]
     set bus_right [expr {$slice_x + [llength $slice_bits] * $slice_pitch}]
     foreach net $dac_nets {
-        set by [dac_bus_y $net]
-        hwire metal3 $bus_left $bus_right $by
+        set bus_y [dac_bus_y $net]
+        hwire metal3 $bus_left $bus_right $bus_y
         for {set column 0} {$column < $columns - 2} {incr column} {
-            set tx [track_x $column $net]
-            vwire metal2 $tx $by [expr {$top - 0.6}]
-            via via2 $tx $by
+            set track [track_x $column $net]
+            vwire metal2 $track $bus_y [expr {$top - 0.6}]
+            via via2 $track $bus_y
         }
     }
 }
@@ -431,12 +430,12 @@ proc small {model w l x y {left_reach 0} {right_reach 0}} {
     device $model $w $l 1 $x $y 1 0
     set strip_bottom [expr {$y - $w / 2.0 + 0.07}]
     set pad_top [expr {$y + $w / 2.0 + 0.30}]
-    set sx [expr {$l / 2.0 + 0.19}]
+    set strip [expr {$l / 2.0 + 0.19}]
     if {$left_reach > 0} {
-        vwire metal1 [expr {$x - $sx}] [expr {$y - $left_reach}] $strip_bottom 0.26
+        vwire metal1 [expr {$x - $strip}] [expr {$y - $left_reach}] $strip_bottom 0.26
     }
     if {$right_reach > 0} {
-        vwire metal1 [expr {$x + $sx}] [expr {$y - $right_reach}] $strip_bottom 0.26
+        vwire metal1 [expr {$x + $strip}] [expr {$y - $right_reach}] $strip_bottom 0.26
     }
     vwire metal1 $x [expr {$pad_top - 0.1}] [expr {$pad_top + 0.35}] 0.26
     via via1 $x [expr {$pad_top + 0.35}]
@@ -460,7 +459,7 @@ proc switches {} {
     set y1 $slice_y
     set y2 [expr {$y1 + 3.6}]
     set y3 [expr {$y2 + 4.0}]
-    set sx [expr {$inverter_l / 2.0 + 0.19}]
+    set strip [expr {$inverter_l / 2.0 + 0.19}]
     set left [expr {$slice_x - 2.0}]
     set right [expr {$slice_x + [llength $slice_bits] * $slice_pitch}]
     set trim_r_y [expr {$y1 - 1.2}]
@@ -478,71 +477,71 @@ proc switches {} {
     set slice 0
     foreach bit $slice_bits {
         set x [expr {$slice_x + $slice * $slice_pitch}]
-        set xr [expr {$x + 3}]
-        set c_spine [expr {$x - 0.8}]
-        set b_spine [expr {$x + 1.0}]
-        set t_spine [expr {$x + 2.2}]
-        set b_y [expr {$y2 - 0.9}]
-        set n_y [expr {$y3 - 0.9}]
+        set x_right [expr {$x + 3}]
+        set code_spine [expr {$x - 0.8}]
+        set cb_spine [expr {$x + 1.0}]
+        set ct_spine [expr {$x + 2.2}]
+        set p_via_y [expr {$y2 - 0.9}]
+        set n_via_y [expr {$y3 - 0.9}]
         if {$bit eq "h"} {
             # half-step unit: XSH to trim_l, XDH dumps it to vss
-            set g1 [small sg13_lv_pmos $switch_w $switch_l $x $y1 [expr {$y1 - $trim_l_y}] [expr {$y1 - $down_y}]]
-            via via1 [expr {$x - $sx}] $trim_l_y
-            via via1 [expr {$x + $sx}] $down_y
-            set g3 [small sg13_lv_nmos $inverter_n_w $inverter_l $x $y3 [expr {$y3 - $vss_y}] 0.9]
-            via via1 [expr {$x + $sx}] $n_y
-            to_spine [expr {$x + $sx}] $n_y $b_spine
-            to_spine [expr {$x + $sx}] $down_y $b_spine
-            vwire metal3 $b_spine $down_y $n_y
-            to_spine $x $g1 $c_spine
-            to_spine $x $g3 $c_spine
-            vwire metal3 $c_spine $g1 [expr {$g3 + 1.0}]
-            label_port run metal3 $c_spine [expr {$g3 + 0.85}]
-            vwire metal2 [expr {$x + $sx}] [dac_bus_y dh] $down_y
-            via via2 [expr {$x + $sx}] [dac_bus_y dh]
+            set steer_left_gate [small sg13_lv_pmos $switch_w $switch_l $x $y1 [expr {$y1 - $trim_l_y}] [expr {$y1 - $down_y}]]
+            via via1 [expr {$x - $strip}] $trim_l_y
+            via via1 [expr {$x + $strip}] $down_y
+            set inverter_n_gate [small sg13_lv_nmos $inverter_n_w $inverter_l $x $y3 [expr {$y3 - $vss_y}] 0.9]
+            via via1 [expr {$x + $strip}] $n_via_y
+            to_spine [expr {$x + $strip}] $n_via_y $cb_spine
+            to_spine [expr {$x + $strip}] $down_y $cb_spine
+            vwire metal3 $cb_spine $down_y $n_via_y
+            to_spine $x $steer_left_gate $code_spine
+            to_spine $x $inverter_n_gate $code_spine
+            vwire metal3 $code_spine $steer_left_gate [expr {$inverter_n_gate + 1.0}]
+            label_port run metal3 $code_spine [expr {$inverter_n_gate + 0.85}]
+            vwire metal2 [expr {$x + $strip}] [dac_bus_y dh] $down_y
+            via via2 [expr {$x + $strip}] [dac_bus_y dh]
             incr slice
             continue
         }
 
         # steering pair: XSR to trim_r, XSL to trim_l, both from d<bit>
-        set g1 [small sg13_lv_pmos $switch_w $switch_l $x $y1 [expr {$y1 - $trim_r_y}] [expr {$y1 - $down_y}]]
-        set g1r [small sg13_lv_pmos $switch_w $switch_l $xr $y1 0 [expr {$y1 - $trim_l_y}]]
-        via via1 [expr {$x - $sx}] $trim_r_y
-        via via1 [expr {$xr + $sx}] $trim_l_y
-        via via1 [expr {$x + $sx}] $down_y
-        hwire metal1 [expr {$x + $sx}] [expr {$xr - $sx}] $y1 0.26
-        vwire metal2 [expr {$x + $sx}] [dac_bus_y d$bit] $down_y
-        via via2 [expr {$x + $sx}] [dac_bus_y d$bit]
+        set steer_left_gate [small sg13_lv_pmos $switch_w $switch_l $x $y1 [expr {$y1 - $trim_r_y}] [expr {$y1 - $down_y}]]
+        set steer_right_gate [small sg13_lv_pmos $switch_w $switch_l $x_right $y1 0 [expr {$y1 - $trim_l_y}]]
+        via via1 [expr {$x - $strip}] $trim_r_y
+        via via1 [expr {$x_right + $strip}] $trim_l_y
+        via via1 [expr {$x + $strip}] $down_y
+        hwire metal1 [expr {$x + $strip}] [expr {$x_right - $strip}] $y1 0.26
+        vwire metal2 [expr {$x + $strip}] [dac_bus_y d$bit] $down_y
+        via via2 [expr {$x + $strip}] [dac_bus_y d$bit]
 
         # inverters: c to cb (IP, IN), cb to ct (BP, BN)
-        set g2 [small sg13_lv_pmos $inverter_p_w $inverter_l $x $y2 [expr {$y2 - $vdd_y}] 0.9]
-        set g2r [small sg13_lv_pmos $inverter_p_w $inverter_l $xr $y2 [expr {$y2 - $vdd_y}] 0.9]
-        set g3 [small sg13_lv_nmos $inverter_n_w $inverter_l $x $y3 [expr {$y3 - $vss_y}] 0.9]
-        set g3r [small sg13_lv_nmos $inverter_n_w $inverter_l $xr $y3 [expr {$y3 - $vss_y}] 0.9]
-        foreach {vx vy} [list [expr {$x + $sx}] $b_y [expr {$xr + $sx}] $b_y \
-                [expr {$x + $sx}] $n_y [expr {$xr + $sx}] $n_y] {
-            via via1 $vx $vy
+        set inverter_p_gate [small sg13_lv_pmos $inverter_p_w $inverter_l $x $y2 [expr {$y2 - $vdd_y}] 0.9]
+        set buffer_p_gate [small sg13_lv_pmos $inverter_p_w $inverter_l $x_right $y2 [expr {$y2 - $vdd_y}] 0.9]
+        set inverter_n_gate [small sg13_lv_nmos $inverter_n_w $inverter_l $x $y3 [expr {$y3 - $vss_y}] 0.9]
+        set buffer_n_gate [small sg13_lv_nmos $inverter_n_w $inverter_l $x_right $y3 [expr {$y3 - $vss_y}] 0.9]
+        foreach {via_x via_y} [list [expr {$x + $strip}] $p_via_y [expr {$x_right + $strip}] $p_via_y \
+                [expr {$x + $strip}] $n_via_y [expr {$x_right + $strip}] $n_via_y] {
+            via via1 $via_x $via_y
         }
 
         # cb
-        to_spine $x $g1 $b_spine
-        to_spine [expr {$x + $sx}] $b_y $b_spine
-        to_spine $xr $g2r $b_spine
-        to_spine [expr {$x + $sx}] $n_y $b_spine
-        to_spine $xr $g3r $b_spine
-        vwire metal3 $b_spine $g1 $g3r
+        to_spine $x $steer_left_gate $cb_spine
+        to_spine [expr {$x + $strip}] $p_via_y $cb_spine
+        to_spine $x_right $buffer_p_gate $cb_spine
+        to_spine [expr {$x + $strip}] $n_via_y $cb_spine
+        to_spine $x_right $buffer_n_gate $cb_spine
+        vwire metal3 $cb_spine $steer_left_gate $buffer_n_gate
 
         # ct
-        to_spine $xr $g1r $t_spine
-        to_spine [expr {$xr + $sx}] $b_y $t_spine
-        to_spine [expr {$xr + $sx}] $n_y $t_spine
-        vwire metal3 $t_spine $g1r $n_y
+        to_spine $x_right $steer_right_gate $ct_spine
+        to_spine [expr {$x_right + $strip}] $p_via_y $ct_spine
+        to_spine [expr {$x_right + $strip}] $n_via_y $ct_spine
+        vwire metal3 $ct_spine $steer_right_gate $n_via_y
 
         # c<bit>
-        to_spine $x $g2 $c_spine
-        to_spine $x $g3 $c_spine
-        vwire metal3 $c_spine $g2 [expr {$g3 + 1.0}]
-        label_port c$bit metal3 $c_spine [expr {$g3 + 0.85}]
+        to_spine $x $inverter_p_gate $code_spine
+        to_spine $x $inverter_n_gate $code_spine
+        vwire metal3 $code_spine $inverter_p_gate [expr {$inverter_n_gate + 1.0}]
+        label_port c$bit metal3 $code_spine [expr {$inverter_n_gate + 0.85}]
         incr slice
     }
 }
@@ -551,7 +550,7 @@ switches
 
 # A row of two-finger units around shared drains with a dummy finger at each end. Sources and
 # dummy strips run to the rail on the side away from the gate contacts, drains take a via
-# onto their bus, and one gate bar joins every unit. Returns the gate bar's outer edge.
+# onto their bus, and one gate bar joins every unit.
 proc shared_row {model w l units drains buses x y side rail} {
     set n [expr {2 * [llength $units] + 2}]
     set pad [expr {$l / 2.0 - 0.02}]
@@ -561,12 +560,12 @@ proc shared_row {model w l units drains buses x y side rail} {
     set pad_out [expr {$y + $side * ($w / 2.0 + 0.30)}]
     device $model $w $l $n $x $y [expr {$side > 0}] [expr {$side < 0}]
     for {set j 0} {$j <= $n} {incr j} {
-        set sx [strip_x $x $l $n $j]
+        set strip [strip_x $x $l $n $j]
         if {$j % 2 == 1 || $j == 0 || $j == $n} {
-            vwire metal1 $sx $rail $strip_back 0.26
+            vwire metal1 $strip $rail $strip_back 0.26
         } else {
             set unit [lindex $units [expr {$j / 2 - 1}]]
-            via via1 $sx [expr {$y + [dict get $buses [dict get $drains $unit]]}]
+            via via1 $strip [expr {$y + [dict get $buses [dict get $drains $unit]]}]
         }
     }
     tie_dummy $x $l $n 0 0 $strip_end $pad_in $pad_out
@@ -575,7 +574,6 @@ proc shared_row {model w l units drains buses x y side rail} {
     dict for {net offset} $buses {
         hwire metal2 [strip_x $x $l $n 2] [strip_x $x $l $n [expr {$n - 2}]] [expr {$y + $offset}]
     }
-    return $pad_out
 }
 
 # PMOS mirror: two rows, B A A B under A B B A, gate contacts facing down towards p5c and
@@ -631,7 +629,6 @@ proc cascodes {} {
         mirror_x mirror_y mirror_w mirror_l mirror_units mirror_rows
     set y $cas_y
     set rail [expr {$y - 4.0}]
-    set pad_mid [expr {$y + $ncas_w / 2.0 + 0.22}]
     set jog [expr {$y + $ncas_w / 2.0 + 0.22}]
     set ncas_line [expr {$y + 4.0}]
     set t15_x [expr {$ncas_x + 5 * $ncas_pitch + 7.5}]
@@ -640,17 +637,17 @@ proc cascodes {} {
     # NMOS cascodes: units of two fingers, source strips outside and drain in the middle
     tap_rail p [expr {$ncas_x - 3.5}] [expr {$t15_x + 3.5}] $rail
     for {set i 0} {$i <= $count + 1} {incr i} {
-        set ux [expr {$ncas_x + $i * $ncas_pitch}]
-        device sg13_hv_nmos $ncas_w $ncas_l 2 $ux $y 1 0
+        set unit_x [expr {$ncas_x + $i * $ncas_pitch}]
+        device sg13_hv_nmos $ncas_w $ncas_l 2 $unit_x $y 1 0
         if {$i == 0 || $i == $count + 1} {
-            rect metal1 [expr {$ux - 2.51}] [expr {$rail + 0.15}] [expr {$ux + 2.51}] \
+            rect metal1 [expr {$unit_x - 2.51}] [expr {$rail + 0.15}] [expr {$unit_x + 2.51}] \
                 [expr {$y + $ncas_w / 2.0 + 0.30}]
             continue
         }
         lassign [dict get $cas_nets [lindex $ncas_units [expr {$i - 1}]]] source drain
-        via via1 [expr {$ux - 2.38}] [expr {$y + [dict get $cas_bus_y $source]}]
-        via via1 [expr {$ux + 2.38}] [expr {$y + [dict get $cas_bus_y $source]}]
-        via via1 $ux [expr {$y + [dict get $cas_bus_y $drain]}]
+        via via1 [expr {$unit_x - 2.38}] [expr {$y + [dict get $cas_bus_y $source]}]
+        via via1 [expr {$unit_x + 2.38}] [expr {$y + [dict get $cas_bus_y $source]}]
+        via via1 $unit_x [expr {$y + [dict get $cas_bus_y $drain]}]
     }
     set first [expr {$ncas_x + $ncas_pitch}]
     set last [expr {$ncas_x + $count * $ncas_pitch}]
@@ -662,16 +659,16 @@ proc cascodes {} {
 
     # T15, diode on ncas
     device sg13_hv_nmos $bias_n_w $bias_n_l 1 $t15_x $y 1 0
-    set t15_s [strip_x $t15_x $bias_n_l 1 0]
-    set t15_d [strip_x $t15_x $bias_n_l 1 1]
-    vwire metal1 $t15_s [expr {$rail + 0.15}] [expr {$y - $bias_n_w / 2.0 + 0.07}] 0.26
+    set t15_source [strip_x $t15_x $bias_n_l 1 0]
+    set t15_drain [strip_x $t15_x $bias_n_l 1 1]
+    vwire metal1 $t15_source [expr {$rail + 0.15}] [expr {$y - $bias_n_w / 2.0 + 0.07}] 0.26
     tie_dummy $t15_x $bias_n_l 1 0 1 [expr {$y + $bias_n_w / 2.0 - 0.07}] \
         [expr {$y + $bias_n_w / 2.0 + 0.14}] [expr {$y + $bias_n_w / 2.0 + 0.30}]
-    vwire metal1 $t15_d [expr {$y + $bias_n_w / 2.0 + 0.2}] $jog 0.26
-    via via1 $t15_d $jog
+    vwire metal1 $t15_drain [expr {$y + $bias_n_w / 2.0 + 0.2}] $jog 0.26
+    via via1 $t15_drain $jog
     via via1 [expr {$last + 1.19}] $jog
-    hwire metal2 [expr {$last + 1.19}] $t15_d $jog
-    vwire metal2 $t15_d $jog $ncas_line
+    hwire metal2 [expr {$last + 1.19}] $t15_drain $jog
+    vwire metal2 $t15_drain $jog $ncas_line
 
     # PMOS cascodes in the well with the bias diodes
     set count [llength $pcas_units]
@@ -680,18 +677,18 @@ proc cascodes {} {
     rect nwell [expr {$pcas_x - 3.0}] [expr {$bias_y - 3.2}] [expr {$bias_x + $bias_p_l / 2.0 + 2.0}] \
         [expr {$y + $pcas_w / 2.0 + 1.0}]
     tap_rail n [expr {$pcas_x - 2.5}] [expr {$plast + $pcas_pitch + 2.5}] $rail
-    set sx [expr {$pcas_l / 2.0 + 0.19}]
+    set strip [expr {$pcas_l / 2.0 + 0.19}]
     for {set i 0} {$i <= $count + 1} {incr i} {
-        set ux [expr {$pcas_x + $i * $pcas_pitch}]
-        device sg13_lv_pmos $pcas_w $pcas_l 1 $ux $y 1 0
+        set unit_x [expr {$pcas_x + $i * $pcas_pitch}]
+        device sg13_lv_pmos $pcas_w $pcas_l 1 $unit_x $y 1 0
         if {$i == 0 || $i == $count + 1} {
-            rect metal1 [expr {$ux - $sx - 0.13}] [expr {$rail + 0.15}] [expr {$ux + $sx + 0.13}] \
+            rect metal1 [expr {$unit_x - $strip - 0.13}] [expr {$rail + 0.15}] [expr {$unit_x + $strip + 0.13}] \
                 [expr {$y + $pcas_w / 2.0 + 0.30}]
             continue
         }
         lassign [dict get $cas_nets [lindex $pcas_units [expr {$i - 1}]]] source drain
-        via via1 [expr {$ux - $sx}] [expr {$y + [dict get $cas_bus_y $source]}]
-        via via1 [expr {$ux + $sx}] [expr {$y + [dict get $cas_bus_y $drain]}]
+        via via1 [expr {$unit_x - $strip}] [expr {$y + [dict get $cas_bus_y $source]}]
+        via via1 [expr {$unit_x + $strip}] [expr {$y + [dict get $cas_bus_y $drain]}]
     }
     rect metal1 [expr {$pfirst - $pcas_l / 2.0 + 0.02}] [expr {$y + $pcas_w / 2.0 + 0.14}] \
         [expr {$plast + $pcas_l / 2.0 - 0.02}] [expr {$y + $pcas_w / 2.0 + 0.30}]
@@ -710,65 +707,65 @@ proc cascodes {} {
     tap_rail n [expr {$bias_x - $bias_p_l / 2.0 - 1.0}] [expr {$bias_x + $bias_p_l / 2.0 + 1.0}] $bias_y
     device sg13_lv_pmos $bias_p_w $bias_p_l 1 $bias_x $t12_y 0 1
     device sg13_lv_pmos $bias_p_w $bias_p_l 1 $bias_x $t17_y 1 0
-    set bs [strip_x $bias_x $bias_p_l 1 0]
-    set bd [strip_x $bias_x $bias_p_l 1 1]
-    vwire metal1 $bs [expr {$t12_y + $bias_p_w / 2.0 - 0.07}] $bias_y 0.26
-    vwire metal1 $bs $bias_y [expr {$t17_y - $bias_p_w / 2.0 + 0.07}] 0.26
+    set bias_source [strip_x $bias_x $bias_p_l 1 0]
+    set bias_drain [strip_x $bias_x $bias_p_l 1 1]
+    vwire metal1 $bias_source [expr {$t12_y + $bias_p_w / 2.0 - 0.07}] $bias_y 0.26
+    vwire metal1 $bias_source $bias_y [expr {$t17_y - $bias_p_w / 2.0 + 0.07}] 0.26
     tie_dummy $bias_x $bias_p_l 1 0 1 [expr {$t17_y + $bias_p_w / 2.0 - 0.07}] \
         [expr {$t17_y + $bias_p_w / 2.0 + 0.14}] [expr {$t17_y + $bias_p_w / 2.0 + 0.30}]
     set t12_gate [expr {$t12_y - $bias_p_w / 2.0 - 0.65}]
     vwire metal1 $bias_x $t12_gate [expr {$t12_y - $bias_p_w / 2.0 - 0.2}] 0.26
     via via1 $bias_x $t12_gate
-    via via1 $bd $t17_y
-    via via1 $bd $t12_y
+    via via1 $bias_drain $t17_y
+    via via1 $bias_drain $t12_y
 
     # ib_casc: PMOS cascode gates, T17, T12's gate
-    set casc_x [expr {$plast + $pcas_pitch + 5.0}]
+    set ib_casc_spine [expr {$plast + $pcas_pitch + 5.0}]
     via via1 $plast $jog
-    to_spine $plast $jog $casc_x
-    to_spine $bd $t17_y $casc_x
-    to_spine $bias_x $t12_gate $casc_x
-    vwire metal3 $casc_x $t12_gate $jog
-    label_port ib_casc metal3 $casc_x [expr {$t12_gate + 0.5}]
+    to_spine $plast $jog $ib_casc_spine
+    to_spine $bias_drain $t17_y $ib_casc_spine
+    to_spine $bias_x $t12_gate $ib_casc_spine
+    vwire metal3 $ib_casc_spine $t12_gate $jog
+    label_port ib_casc metal3 $ib_casc_spine [expr {$t12_gate + 0.5}]
 
     # ncas: NMOS cascode gates, T15, T12's drain
-    set ncas_x2 [expr {$bd + 2.0}]
-    hwire metal2 $t15_d $ncas_x2 $ncas_line
-    via via2 $ncas_x2 $ncas_line
-    vwire metal3 $ncas_x2 $t12_y $ncas_line
-    to_spine $bd $t12_y $ncas_x2
+    set ncas_spine [expr {$bias_drain + 2.0}]
+    hwire metal2 $t15_drain $ncas_spine $ncas_line
+    via via2 $ncas_spine $ncas_line
+    vwire metal3 $ncas_spine $t12_y $ncas_line
+    to_spine $bias_drain $t12_y $ncas_spine
 
     # n5 and n7 up through both rows of the PMOS mirror, p5c to both rows' gate bars
     set n [expr {2 * [llength [lindex $mirror_units 0]] + 2}]
-    foreach {net ux offset} [list n5 [expr {$pfirst + 1.8}] -3 n7 [expr {$pfirst + 5.4}] 3] {
-        via via2 $ux [expr {$y + [dict get $cas_bus_y $net]}]
+    foreach {net riser offset} [list n5 [expr {$pfirst + 1.8}] -3 n7 [expr {$pfirst + 5.4}] 3] {
+        via via2 $riser [expr {$y + [dict get $cas_bus_y $net]}]
         foreach row [list -$mirror_rows $mirror_rows] {
-            via via2 $ux [expr {$mirror_y + $row + $offset}]
+            via via2 $riser [expr {$mirror_y + $row + $offset}]
         }
-        vwire metal3 $ux [expr {$y + [dict get $cas_bus_y $net]}] [expr {$mirror_y + $mirror_rows + $offset}]
+        vwire metal3 $riser [expr {$y + [dict get $cas_bus_y $net]}] [expr {$mirror_y + $mirror_rows + $offset}]
     }
-    set gx [gate_x $mirror_x $mirror_l $n 5]
-    via via2 $gx [expr {$y + [dict get $cas_bus_y p5c]}]
+    set gate [gate_x $mirror_x $mirror_l $n 5]
+    via via2 $gate [expr {$y + [dict get $cas_bus_y p5c]}]
     foreach row [list -$mirror_rows $mirror_rows] {
-        stack $gx [expr {$mirror_y + $row - $mirror_w / 2.0 - 0.22}] 1 3
+        stack $gate [expr {$mirror_y + $row - $mirror_w / 2.0 - 0.22}] 1 3
     }
-    vwire metal3 $gx [expr {$y + [dict get $cas_bus_y p5c]}] [expr {$mirror_y + $mirror_rows - $mirror_w / 2.0 - 0.22}]
+    vwire metal3 $gate [expr {$y + [dict get $cas_bus_y p5c]}] [expr {$mirror_y + $mirror_rows - $mirror_w / 2.0 - 0.22}]
 }
 
 cascodes
 
 # Wiring between the groups
 proc wiring {} {
-    global quad_x quad_y quad_l quad_fingers load_x load_y load_l load_fingers load_bus_y \
+    global quad_x quad_y quad_row quad_l quad_fingers load_x load_y load_l load_fingers load_bus_y \
         tail_x tail_y tail_l tail_w tail_units slice_x slice_y slice_bits slice_pitch \
         ncas_x ncas_pitch cas_y cas_bus_y dac_x dac_y dac_pitch_x dac_pitch_y mirror_x mirror_y mirror_w \
         mirror_l mirror_units mirror_rows pcas_x bias_x bias_y
     set quad_n [expr {2 * $quad_fingers + 2}]
 
     # quad drains down to the load buses, one drop a half row
-    foreach {offset finger net} {14.8 8 trim_l 14.8 24 trim_r -14.8 9 trim_r -14.8 25 trim_l} {
+    foreach {row finger net} {1 8 trim_l 1 24 trim_r -1 9 trim_r -1 25 trim_l} {
         set x [gate_x $quad_x $quad_l $quad_n $finger]
-        set y1 [expr {$quad_y + $offset - 6}]
+        set y1 [expr {$quad_y + $row * $quad_row - 6}]
         set y2 [expr {$load_y + [dict get $load_bus_y $net]}]
         via via2 $x $y1
         via via2 $x $y2
@@ -782,16 +779,16 @@ proc wiring {} {
     set ib_bus [expr {$tail_y + 1.2}]
     hwire metal2 $ring [strip_x $tail_x $tail_l $n 2] $tail_bus
     via via1 $ring $tail_bus
-    set gx [gate_x $tail_x $tail_l $n 2]
+    set gate [gate_x $tail_x $tail_l $n 2]
     set bar [expr {$tail_y + $tail_w / 2.0 + 0.22}]
-    via via1 $gx $bar
-    vwire metal2 $gx $ib_bus $bar
+    via via1 $gate $bar
+    vwire metal2 $gate $ib_bus $bar
     label_port ib_tail metal2 [strip_x $tail_x $tail_l $n [expr {$n - 2}]] $ib_bus
 
     # steering outputs down to the load buses
     set right [expr {$slice_x + [llength $slice_bits] * $slice_pitch}]
-    foreach {net y dx} [list trim_r [expr {$slice_y - 1.2}] 1.5 trim_l [expr {$slice_y - 2.0}] 3.0] {
-        set x [expr {$right + $dx}]
+    foreach {net y offset_x} [list trim_r [expr {$slice_y - 1.2}] 1.5 trim_l [expr {$slice_y - 2.0}] 3.0] {
+        set x [expr {$right + $offset_x}]
         hwire metal2 $right [expr {$x + 0.15}] $y
         via via2 $x $y
         via via2 $x [expr {$load_y + [dict get $load_bus_y $net]}]
@@ -802,8 +799,8 @@ proc wiring {} {
     label_port ib_dac metal3 [expr {[track_x 0 ib_dac] - 0.3}] [dac_bus_y ib_dac]
 
     # cascode sources down to the load buses
-    foreach {net dx} {n6 3.0 n8 9.0} {
-        set x [expr {$ncas_x + $ncas_pitch + $dx}]
+    foreach {net offset_x} {n6 3.0 n8 9.0} {
+        set x [expr {$ncas_x + $ncas_pitch + $offset_x}]
         set y1 [expr {$cas_y + [dict get $cas_bus_y $net]}]
         set y2 [expr {$load_y + [dict get $load_bus_y $net]}]
         via via2 $x $y1
@@ -820,7 +817,7 @@ proc wiring {} {
     hwire metal4 $left $far $vss_y 0.6
     label_port vdd metal4 [expr {$tail_x - 15.5}] $vdd_y
     label_port vss metal4 [expr {$left + 0.5}] $vss_y
-        set vdd_taps [list \
+    set vdd_taps [list \
         [expr {$tail_x + 16}] [expr {$tail_y - $tail_w / 2.0 - 1.0}] \
         [expr {$dac_x - 4 * $dac_pitch_x - 0.9}] $dac_y \
         [expr {$dac_x + 4 * $dac_pitch_x + 0.9}] $dac_y \

@@ -8,8 +8,11 @@ layout: $(LAYOUT_WORK)/core.gds
 
 $(LAYOUT_WORK)/core.gds: layout/core.tcl
 	mkdir -p $(LAYOUT_WORK)
-	cd $(LAYOUT_WORK) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) > magic.log 2>&1 < /dev/null; \
-		status=$$?; grep -i "error" magic.log | grep -v "^DRC" ; test $$status -eq 0 && test -s core.gds
+	rm -f $@
+	cd $(LAYOUT_WORK) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) > magic.log 2>&1 < /dev/null
+	@# Magic reports a script error and still exits with 0
+	@! grep -B2 -A2 "^Error" $(LAYOUT_WORK)/magic.log
+	test -s $@
 
 # Picture for the documents, committed
 layout-picture: $(LAYOUT_WORK)/core.gds
