@@ -235,7 +235,6 @@ loads
 
 # Input quad: T1a T3a over T3b T1b, a dummy finger at each row end and a dummy row above and
 # below, all in one well on tail with its tap ring
-
 proc quad {} {
     global quad_w quad_l quad_fingers quad_dummy_w quad_x quad_y quad_row
     set x $quad_x
@@ -268,10 +267,10 @@ proc quad {} {
 
     # dummy rows, every terminal on one sheet of Metal1 joined to the ring
     foreach side {1 -1} {
-        set dummy_center [expr {$y + $side * $dummy_y}]
-        device sg13_hv_pmos $quad_dummy_w $l $n $x $dummy_center
-        rect metal1 [expr {$left + 0.3}] [expr {$dummy_center - $quad_dummy_w / 2.0 - 0.30}] \
-            [expr {$right - 0.3}] [expr {$dummy_center + $quad_dummy_w / 2.0 + 0.30}]
+        set dummy_row_y [expr {$y + $side * $dummy_y}]
+        device sg13_hv_pmos $quad_dummy_w $l $n $x $dummy_row_y
+        rect metal1 [expr {$left + 0.3}] [expr {$dummy_row_y - $quad_dummy_w / 2.0 - 0.30}] \
+            [expr {$right - 0.3}] [expr {$dummy_row_y + $quad_dummy_w / 2.0 + 0.30}]
     }
 
     # main rows
