@@ -116,6 +116,23 @@ proc stack {x y from to} {
     }
 }
 
+# Taps: diffusion with a row of contacts 0.15 um inside its edges
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    rect ${kind}sc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
+proc tap_rail {kind x1 x2 y} {
+    tap $kind $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+
+proc tap_ring {kind left bottom right top} {
+    tap $kind $left $bottom $right [expr {$bottom + 0.6}]
+    tap $kind $left [expr {$top - 0.6}] $right $top
+    tap $kind $left $bottom [expr {$left + 0.6}] $top
+    tap $kind [expr {$right - 0.6}] $bottom $right $top
+}
+
 proc label_port {name layer x y} {
     box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
     paint $layer
@@ -179,13 +196,7 @@ proc loads {} {
     set right [expr {[strip_x $x $l $n $n] + 2.1}]
     set bottom [expr {$y - 14.6}]
     set top [expr {$y + 17.0}]
-    foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 0.6}] \
-            $left [expr {$top - 0.6}] $right $top \
-            $left $bottom [expr {$left + 0.6}] $top \
-            [expr {$right - 0.6}] $bottom $right $top] {
-        rect hvpsd $x1 $y1 $x2 $y2
-        rect hvpsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    }
+    tap_ring hvp $left $bottom $right $top
 
     # sources and dummy strips down to the rail
     for {set j 0} {$j <= $n} {incr j} {
@@ -253,17 +264,10 @@ proc quad {} {
     set bottom [expr {$y - $dummy_y - 2.5}]
     set top [expr {$y + $dummy_y + 2.5}]
     rect nwell [expr {$left - 1.0}] [expr {$bottom - 1.0}] [expr {$right + 1.0}] [expr {$top + 1.0}]
-    foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 0.6}] \
-            $left [expr {$top - 0.6}] $right $top \
-            $left $bottom [expr {$left + 0.6}] $top \
-            [expr {$right - 0.6}] $bottom $right $top] {
-        rect hvnsd $x1 $y1 $x2 $y2
-        rect hvnsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    }
+    tap_ring hvn $left $bottom $right $top
 
     # A tap across the channel between the rows keeps the centre within 20 um of a tie (LU.a).
-    rect hvnsd $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-    rect hvnsc [expr {$left + 0.15}] [expr {$y - 0.15}] [expr {$right - 0.15}] [expr {$y + 0.15}]
+    tap_rail hvn $left $right $y
 
     # dummy rows, every terminal on one sheet of Metal1 joined to the ring
     foreach side {1 -1} {
@@ -364,14 +368,11 @@ proc dac {} {
     # tap rails under every row and above the top one, joined at both sides
     for {set row 0} {$row <= $rows} {incr row} {
         set rail_y [expr {$dac_y + ($row - $rows / 2.0) * $dac_pitch_y}]
-        rect nsd $left [expr {$rail_y - 0.3}] $right [expr {$rail_y + 0.3}]
-        rect nsc [expr {$left + 0.15}] [expr {$rail_y - 0.15}] [expr {$right - 0.15}] [expr {$rail_y + 0.15}]
+        tap_rail n $left $right $rail_y
     }
     foreach strap_x [list $left [expr {$right - 0.6}]] {
-        rect nsd $strap_x [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.3}] [expr {$strap_x + 0.6}] \
+        tap n $strap_x [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.3}] [expr {$strap_x + 0.6}] \
             [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.3}]
-        rect nsc [expr {$strap_x + 0.15}] [expr {$dac_y - $rows / 2.0 * $dac_pitch_y - 0.15}] \
-            [expr {$strap_x + 0.45}] [expr {$dac_y + $rows / 2.0 * $dac_pitch_y + 0.15}]
     }
 
     for {set row 0} {$row < $rows} {incr row} {
@@ -439,11 +440,6 @@ proc small {model w l x y {left_reach 0} {right_reach 0}} {
     vwire metal1 $x [expr {$pad_top - 0.1}] [expr {$pad_top + 0.35}] 0.26
     via via1 $x [expr {$pad_top + 0.35}]
     return [expr {$pad_top + 0.35}]
-}
-
-proc tap_rail {kind x1 x2 y} {
-    rect ${kind}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect ${kind}sc [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
 }
 
 # Metal2 from a via to a Metal3 spine, with the via onto the spine
@@ -586,14 +582,8 @@ proc mirror {} {
     set middle [expr {$mirror_y - $mirror_rows + $mirror_w / 2.0 + 1.2}]
     set bottom [expr {$mirror_y - $mirror_rows - $mirror_w / 2.0 - 1.8}]
     rect nwell [expr {$left - 1.0}] [expr {$bottom - 1.0}] [expr {$right + 1.0}] [expr {$top + 1.0}]
-    foreach {x1 y1 x2 y2} [list $left [expr {$top - 0.3}] $right [expr {$top + 0.3}] \
-            $left [expr {$middle - 0.3}] $right [expr {$middle + 0.3}] \
-            $left [expr {$bottom - 0.3}] $right [expr {$bottom + 0.3}] \
-            $left [expr {$bottom - 0.3}] [expr {$left + 0.6}] [expr {$top + 0.3}] \
-            [expr {$right - 0.6}] [expr {$bottom - 0.3}] $right [expr {$top + 0.3}]] {
-        rect hvnsd $x1 $y1 $x2 $y2
-        rect hvnsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    }
+    tap_ring hvn $left [expr {$bottom - 0.3}] $right [expr {$top + 0.3}]
+    tap_rail hvn $left $right $middle
     set drains [dict create T5 n5 T7 n7]
     foreach units $mirror_units offset [list $mirror_rows -$mirror_rows] rail [list $top $middle] {
         shared_row sg13_hv_pmos $mirror_w $mirror_l $units $drains [dict create n5 -3 n7 3] \
