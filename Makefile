@@ -17,12 +17,12 @@ startup: build
 own-tests: logic-test
 	python3 -m unittest discover -s tests/scripts -v
 
-# signoff run on every configuration that includes limits
-signoff: build
-	@for config in $$(grep -l '^include' $(SIGNOFF_CONFIGS)); do \
+# signoff run on every configuration
+signoff: build layout
+	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: build own-tests signoff
+test: build layout own-tests rules signoff
 
 clean: logic-clean
 	rm -rf build spec
