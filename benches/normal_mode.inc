@@ -18,11 +18,15 @@ vrst rst_drv 0 0
 * One strobe early in a transient, as after the search, so the latch holds a decision
 * and not the metastable point that an operating point can leave it in.
 vstrobe strobe_drv 0 pulse(0 {vdd} 10u 5n 5n 5u 1 1)
-vc4 c4_drv 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vc3 c3_drv 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vc2 c2_drv 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc1 c1_drv 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc0 c0_drv 0 {vdd*(code-2*floor(code/2))}
+* Each code line starts at its bit of code and, after 2^N code_step, toggles every 2^N
+* code_step, so a transient counts up from code. The default code_step holds it still, and
+* a bench that counts sets code_step after this file.
+.param code_step=1e3
+vc4 c4_drv 0 pulse({vdd*(floor(code/16)-2*floor(code/32))} {vdd*(1-floor(code/16)+2*floor(code/32))} {16*code_step} 5n 5n {16*code_step-5n} {32*code_step})
+vc3 c3_drv 0 pulse({vdd*(floor(code/8)-2*floor(code/16))} {vdd*(1-floor(code/8)+2*floor(code/16))} {8*code_step} 5n 5n {8*code_step-5n} {16*code_step})
+vc2 c2_drv 0 pulse({vdd*(floor(code/4)-2*floor(code/8))} {vdd*(1-floor(code/4)+2*floor(code/8))} {4*code_step} 5n 5n {4*code_step-5n} {8*code_step})
+vc1 c1_drv 0 pulse({vdd*(floor(code/2)-2*floor(code/4))} {vdd*(1-floor(code/2)+2*floor(code/4))} {2*code_step} 5n 5n {2*code_step-5n} {4*code_step})
+vc0 c0_drv 0 pulse({vdd*(code-2*floor(code/2))} {vdd*(1-code+2*floor(code/2))} {code_step} 5n 5n {code_step-5n} {2*code_step})
 rrun run_drv run 2k
 rsettle settle_drv settle 2k
 rrst rst_drv rst_out 2k
