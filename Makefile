@@ -7,6 +7,7 @@ CONFIG := signoff/orpecgamp.toml
 all: build
 
 include mk/logic.mk
+include mk/rectify.mk
 
 # Whole-channel power-up at typical: chosen code, offset before and after trim, gain
 startup: build

@@ -1,0 +1,79 @@
+orpecgamp rectify: DC currents that the output swing rectifies on the teraohm nodes
+.include circuits/feedback.spice
+
+* Teraohm nodes need gmin well below the default, and abstol near the OSDI current noise.
+.options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-9
+.param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=2
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm_level}
+
+* block in normal mode, inputs still
+vrun run 0 {vdd}
+vsettle settle 0 0
+vrst rst_out 0 0
+vinp inp 0 {vcm_level}
+vinn inn 0 {vcm_level}
+xblock vdd vss inp inn vcm out xp xm run settle rst_out feedback
+
+* out, 2 mV peak-to-peak times the gain of 100, about vcm
+vdrive tone 0 dc 0 sin(0 {swing} {freq})
+vstep drive tone pwl(0 0 {step_at} 0 {step_at+1m} {offset})
+eout out vcm drive 0 1
+
+* xp and xm held at vcm as the closed loop holds them. Their own swing is the 1 mV input,
+* a hundred times less than out's, and rectifies ten thousand times less.
+vxm xm xm_level 0
+vxm_level xm_level vcm 0
+vxp xp xp_level 0
+vxp_level xp_level vcm 0
+
+* Cf carries about 13 pA at 100 Hz into xm, and a transient averages that to a few fA of
+* error. A copy of Cf driven in antiphase cancels it, and the rectified current stays.
+einv inv vcm drive 0 -1
+xcancel inv xm cap_cmim w=11.5u l=11.5u
+
+.control
+set num_threads=1
+
+* DC curve of xp, current pushed into it against xp - vcm
+dc vxp_level -0.01 0.01 0.001
+wrdata rectify_dc_xp.txt i(vxp)
+
+* still
+op
+let still_xm_fa = 1e15 * i(vxm)
+let still_xp_fa = 1e15 * i(vxp)
+print still_xm_fa still_xp_fa
+
+* The pseudo-resistor's inner nodes take about a second to settle at slow, so averaging
+* starts after 0.8 to 1 s. Under the swing the pseudo-resistor conducts more on average
+* than at DC, so its slope against out's DC is taken under the swing: out steps up by 2 mV
+* in the middle of the 10 Hz run. A second operating point there would not always
+* converge at slow.
+
+* 10 Hz, two windows of five periods, then five periods a second after the step
+alterparam offset = 2m
+reset
+tran 1m 3.5 0 1m
+meas tran avg_xm_10hz_0_a avg i(vxm) from=1.0 to=1.5
+meas tran avg_xm_10hz_0_b avg i(vxm) from=1.5 to=2.0
+meas tran avg_xp_10hz_0_a avg i(vxp) from=1.0 to=1.5
+meas tran avg_xp_10hz_0_b avg i(vxp) from=1.5 to=2.0
+meas tran avg_xm_10hz_2_b avg i(vxm) from=3.0 to=3.5
+meas tran avg_xp_10hz_2_b avg i(vxp) from=3.0 to=3.5
+
+* 100 Hz, two windows of 20 periods after 0.8 s
+alterparam freq = 100
+alterparam offset = 0
+reset
+tran 0.1m 1.2 0 0.1m
+meas tran avg_xm_100hz_0_a avg i(vxm) from=0.8 to=1.0
+meas tran avg_xm_100hz_0_b avg i(vxm) from=1.0 to=1.2
+meas tran avg_xp_100hz_0_a avg i(vxp) from=0.8 to=1.0
+meas tran avg_xp_100hz_0_b avg i(vxp) from=1.0 to=1.2
+.endc
+
+.end
+

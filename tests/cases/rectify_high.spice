@@ -1,0 +1,17 @@
+* Stand-in for the feedback block whose rectified current rises with frequency, for the
+* test of the worst-frequency pick in benches/rectify.sp. Not a circuit of the product.
+* Into xm 0.4 pA/V^2 times the square of out - vcm high-passed at 31.83 Hz, through 1 TOhm.
+* Expected: -0.180 mV at 10 Hz (|H|^2 = 0.0899), -1.816 mV at 100 Hz (0.9080).
+.subckt feedback vdd vss inp inn vcm out xp xm run settle rst_out
+rfb out xm 1e12
+cfb out xm 200f
+eswing swing 0 out vcm 1
+chigh swing high 5n
+rhigh high 0 1meg
+brect_m 0 xm i=0.4p*v(high)*v(high)
+rin xp vcm 2e12
+.ends feedback
+
+.subckt cap_cmim plus minus w=1u l=1u
+c plus minus 200f
+.ends cap_cmim
