@@ -4,4 +4,16 @@ With the loads, mirrors and PMOS mirror enlarged for noise, the settle follower 
 
 A 9.6 pF cmim load from out to vcm, switched in only while settle is high (lv NMOS 2/0.13 um, held at vcm otherwise), lowered the crossing but not the phase: 45.2 degrees at slow (121 kHz), 60.6 at typical and 60.7 at fast. The follower's phase falls further below the crossing, which points at the mirror's pole and zero on the enlarged trim nodes. The same load through a 0.5/5 um switch (about 110 kOhm, a zero near 150 kHz) gave 56.7 degrees at slow. Larger switch resistances and a 19 pF load left the loop bench without a normal-mode operating point at slow (see `normal-mode-newton.md`). These ran with `vntol=1e-9 gminfactor=2` in a copy of the loop bench.
 
-Not fixed. The stability_settle row fails at slow.
+A longer switch and a larger load moved the zero below the crossing. These ran in a copy of the loop bench that takes only the settle state, where the operating point converges:
+
+| load | switch | slow | typical | fast |
+|---|---|---|---|---|
+| 4 x 2.4 pF | 0.5/5 um | 56.7 deg | 66.9 deg | 65.9 deg |
+| 4 x 2.4 pF | 0.5/10 um | 62.4 deg | 69.8 deg | 68.7 deg |
+| 6 x 2.4 pF | 0.5/20 um | 66.6 deg | 70.4 deg | 70.3 deg |
+| 8 x 2.4 pF | 0.5/5 um | 67.0 deg | 77.2 deg | 76.0 deg |
+| 8 x 2.4 pF | 0.5/15 um | 69.9 deg | 74.2 deg | 74.6 deg |
+
+Six units behind a 0.5/20 um switch meet 63 degrees at every corner with the smallest area (9600 um2 of cmim). With it in the block, the ac and loop benches found no normal-mode operating point at typical or slow, with or without the extra options, so it is not in the netlist, and the startup bench was not run with it.
+
+Not fixed. The current netlist has 58.3, 53.5 and 56.7 degrees at typical, slow and fast, so the stability_settle row fails at every corner.
