@@ -2,6 +2,6 @@
 
 The ac, loop and other small-signal benches take an operating point in normal mode, where xp and xm sit behind 3 to 500 TOhm. With the committed feedback block it converges by dynamic gmin stepping at every corner. After each of these changes it no longer did at slow, and for most of them at typical as well: S_m's body on vcm, the pseudo-resistor with one well and gate per element, and a switched load on out that is open in normal mode. ngspice then ran dynamic gmin, true gmin and source stepping, and a transient operating point, which stopped with "timestep too small" and NaN on every node. A nodeset of 0.38 V on xp, xm and out, 100 gmin steps, KLU, and an operating point in the settle state first did not help.
 
-Adding `vntol=1e-9 gminfactor=2` to the benches' option line recovered the committed pseudo-resistor with the switched load at typical and slow (ac bench), but not the per-element pseudo-resistor at slow.
+Adding `vntol=1e-9 gminfactor=2` to the benches' option line recovered the committed pseudo-resistor with a 9.6 pF switched load at typical and slow (ac bench), but not the per-element pseudo-resistor at slow, nor the load of six units behind a 0.5/20 um switch in the loop bench at typical and slow.
 
 Not fixed. The option line belongs to the benches and to the configuration's [spice] options, which are outside the feedback block.
