@@ -12,6 +12,6 @@ rectify-long:
 	  echo "CPU time: $$(cat build/runs/rectify_long.cpu) s on one core, budget 10 min"; \
 	  grep -E "^(still_mv|shift at)" $(RECTIFY_LONG)/run.log; \
 	  echo "shift_long_mv = $$(cat build/runs/rectify_long.mv), limit 0.5"; \
-	  awk '{ exit !($$1 != "" && $$1 <= 0.5) }' build/runs/rectify_long.mv \
+	  awk 'NR == 1 { value = $$1 } END { exit !(NR == 1 && value != "" && value + 0 <= 0.5) }' build/runs/rectify_long.mv \
 	  && echo "result: pass" || echo "result: fail"; } | tee doc/runs/rectify_long.txt
 	grep -q "result: pass" doc/runs/rectify_long.txt
