@@ -9,6 +9,7 @@ all: build
 include mk/logic.mk
 include mk/layout.mk
 include mk/rules.mk
+include mk/rectify.mk
 
 # Whole-channel power-up at typical: chosen code, offset before and after trim, gain
 startup: build
