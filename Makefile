@@ -77,16 +77,18 @@ SLOW_CROSSINGS := slow_cold_high slow_hot_low slow_best_passives
 FAST_CROSSINGS := fast_hot_low fast_worst_passives
 CROSSING_BENCHES := ac noise thd supply trim loop latch_decide startup
 
-crossings: build
+crossings: build layout
 	mkdir -p build/runs/crossings doc/runs
 	rm -f build/runs/crossings/*.txt
 	for corner in $(SLOW_CROSSINGS) $(FAST_CROSSINGS); do \
 		benches="$(CROSSING_BENCHES)"; \
 		case " $(FAST_CROSSINGS) " in *" $$corner "*) benches="$$benches feedback_pr";; esac; \
-		for bench in $$benches; do \
+		( for bench in $$benches; do \
 			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-				> build/runs/crossings/$$corner.$$bench.txt 2>&1; done; done
-	{ echo "each bench once at each crossing, without mismatch, on the schematic"; \
+				--out build/runs/crossings/$$corner \
+				> build/runs/crossings/$$corner.$$bench.txt 2>&1; done ) & \
+	done; wait
+	{ echo "each bench once at each crossing, without mismatch, with the extracted core"; \
 	  for corner in $(SLOW_CROSSINGS) $(FAST_CROSSINGS); do echo; echo "$$corner"; \
 	    grep -hE "^row " build/runs/crossings/$$corner.*.txt; done; \
 	  echo; ! grep -qE "^row .*(missed|not measured)" build/runs/crossings/*.txt \

@@ -1,6 +1,22 @@
 orpecgamp loop: loop gain by double injection at the OTA output
 * The channel is wired here as in circuits/channel.spice, with the break between the
-* core's output (ota_out) and the out net.
+* core's output (ota_out) and the out net. Keeping its hierarchy and node order matters,
+* because the normal-mode operating point converged with it and failed on a flat copy.
+.subckt channel_loop vdd vss inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp
+Xbias vdd vss iref ib_tail ib_casc ib_dac bias
+Xcore vdd vss xp xm ota_out ib_tail ib_casc ib_dac run c0 c1 c2 c3 c4 core
+Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out feedback
+Xlatch vdd vss out vcm strobe cmp latch
+Cw_xp xp vss 10f
+Cw_xm xm vss 10f
+Cw_out out vss 20f
+Cw_vcm vcm vss 20f
+
+* injection, vz from ota_out to out, iz into out
+vz out ota_out dc 0 ac {vz_ac}
+iz vss out dc 0 ac {iz_ac}
+.ends channel_loop
+
 .param code=16 settle_level=0 vz_ac=1 iz_ac=0
 
 vdd vdd 0 {vdd}
@@ -30,19 +46,15 @@ rc2 c2_drv c2 2k
 rc1 c1_drv c1 2k
 rc0 c0_drv c0 2k
 
-Xbias vdd 0 iref ib_tail ib_casc ib_dac bias
-Xcore vdd 0 xp xm ota_out ib_tail ib_casc ib_dac run c0 c1 c2 c3 c4 core
-Xfeedback vdd 0 inp inn vcm out xp xm run settle rst_out feedback
-Xlatch vdd 0 out vcm strobe cmp latch
-Cw_xp xp 0 10f
-Cw_xm xm 0 10f
-Cw_out out 0 20f
+xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp channel_loop
 cload out 0 2p
 ccmp cmp 0 10f
 
-* injection, vz from ota_out to out, iz into out
-vz out ota_out dc 0 ac {vz_ac}
-iz 0 out dc 0 ac {iz_ac}
+* Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms, and
+* Newton only converges there at every corner with the extracted core when it starts
+* from vcm on each of them and from a settled latch.
+.nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38 v(xdut.ota_out)=0.38 v(xdut.xfeedback.fb)=0.38 v(xdut.xfeedback.wfb)=0.38 v(xdut.xfeedback.xpr_m.n1)=0.38 v(xdut.xfeedback.xpr_m.n2)=0.38 v(xdut.xfeedback.xpr_m.n3)=0.38 v(xdut.xfeedback.xpr_p.n1)=0.38 v(xdut.xfeedback.xpr_p.n2)=0.38 v(xdut.xfeedback.xpr_p.n3)=0.38
+.nodeset v(xdut.xlatch.hold)=0
 
 .control
 * Normal mode puts xp and xm behind teraohms, and Newton needs these options there.
@@ -56,14 +68,14 @@ reset
 option abstol=1e-15 itl1=2000 srcsteps=200
 op
 ac dec 40 10 1e8
-let tv = -v(ota_out) / v(out)
+let tv = -v(xdut.ota_out) / v(out)
 alterparam vz_ac = 0
 alterparam iz_ac = 1
 reset
 option abstol=1e-15 itl1=2000 srcsteps=200
 op
 ac dec 40 10 1e8
-let ti = i(vz) / (1 - i(vz))
+let ti = i(v.xdut.vz) / (1 - i(v.xdut.vz))
 let loop_gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_mag = mag(loop_gain)
 let loop_phase = cph(loop_gain) * 180 / pi
@@ -80,14 +92,14 @@ reset
 option abstol=1e-15 itl1=2000 srcsteps=200
 op
 ac dec 40 10 1e8
-let tv = -v(ota_out) / v(out)
+let tv = -v(xdut.ota_out) / v(out)
 alterparam vz_ac = 0
 alterparam iz_ac = 1
 reset
 option abstol=1e-15 itl1=2000 srcsteps=200
 op
 ac dec 40 10 1e8
-let ti = i(vz) / (1 - i(vz))
+let ti = i(v.xdut.vz) / (1 - i(v.xdut.vz))
 let loop_gain = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let loop_mag = mag(loop_gain)
 let loop_phase = cph(loop_gain) * 180 / pi
