@@ -12,12 +12,15 @@ Cw_xm xm vss 10f
 Cw_out out vss 20f
 Cw_vcm vcm vss 20f
 
-* injection, vz from ota_out to out, iz into out
-vz out ota_out dc 0 ac {vz_ac}
-iz vss out dc 0 ac {iz_ac}
+* injection
+* A 1 Ohm break carries the voltage injection as a current across it, so the operating point
+* sees the channel's own topology plus one node, and no source in the loop at DC.
+rbreak ota_out out 1
+ivz ota_out out dc 0 ac 1
+iz vss out dc 0 ac 0
 .ends channel_loop
 
-.param code=16 settle_level=0 vz_ac=1 iz_ac=0
+.param code=16 settle_level=0
 
 vdd vdd 0 {vdd}
 vcm vcm 0 0.38
@@ -53,29 +56,27 @@ ccmp cmp 0 10f
 * Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms, and
 * Newton only converges there at every corner with the extracted core when it starts
 * from vcm on each of them and from a settled latch.
-.nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38 v(xdut.ota_out)=0.38 v(xdut.xfeedback.fb)=0.38 v(xdut.xfeedback.wfb)=0.38 v(xdut.xfeedback.xpr_m.n1)=0.38 v(xdut.xfeedback.xpr_m.n2)=0.38 v(xdut.xfeedback.xpr_m.n3)=0.38 v(xdut.xfeedback.xpr_p.n1)=0.38 v(xdut.xfeedback.xpr_p.n2)=0.38 v(xdut.xfeedback.xpr_p.n3)=0.38
+.nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38 v(xdut.xfeedback.fb)=0.38 v(xdut.xfeedback.wfb)=0.38 v(xdut.xfeedback.xpr_m.n1)=0.38 v(xdut.xfeedback.xpr_m.n2)=0.38 v(xdut.xfeedback.xpr_m.n3)=0.38 v(xdut.xfeedback.xpr_p.n1)=0.38 v(xdut.xfeedback.xpr_p.n2)=0.38 v(xdut.xfeedback.xpr_p.n3)=0.38
 .nodeset v(xdut.xlatch.hold)=0
 
 .control
-* Normal mode puts xp and xm behind teraohms, and Newton needs these options there.
-* reset drops options, so they are set again after each one.
+* The injections and the state change by alter, not by reset, because an operating point
+* after a reset failed at slow and fast where the first one converged.
 option abstol=1e-15 itl1=2000 srcsteps=200
+
 * normal mode: plots op1 ac1 (voltage) and op2 ac2 (current)
-alterparam settle_level = 0
-alterparam vz_ac = 1
-alterparam iz_ac = 0
-reset
-option abstol=1e-15 itl1=2000 srcsteps=200
+alter vsettle dc = 0
+alter @i.xdut.ivz[acmag] = 1
+alter @i.xdut.iz[acmag] = 0
 op
 ac dec 40 10 1e8
 let tv = -v(xdut.ota_out) / v(out)
-alterparam vz_ac = 0
-alterparam iz_ac = 1
-reset
-option abstol=1e-15 itl1=2000 srcsteps=200
+alter @i.xdut.ivz[acmag] = 0
+alter @i.xdut.iz[acmag] = 1
 op
 ac dec 40 10 1e8
-let ti = i(v.xdut.vz) / (1 - i(v.xdut.vz))
+let ibreak = v(out) - v(xdut.ota_out)
+let ti = ibreak / (1 - ibreak)
 let loop_gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_mag = mag(loop_gain)
 let loop_phase = cph(loop_gain) * 180 / pi
@@ -85,21 +86,19 @@ let phase_margin_deg = 180 + phase_cross
 print phase_margin_deg
 
 * settle follower: plots op3 ac3 and op4 ac4
-alterparam settle_level = 1
-alterparam vz_ac = 1
-alterparam iz_ac = 0
-reset
-option abstol=1e-15 itl1=2000 srcsteps=200
+let settle_high = op1.v(vdd)
+alter vsettle dc = $&settle_high
+alter @i.xdut.ivz[acmag] = 1
+alter @i.xdut.iz[acmag] = 0
 op
 ac dec 40 10 1e8
 let tv = -v(xdut.ota_out) / v(out)
-alterparam vz_ac = 0
-alterparam iz_ac = 1
-reset
-option abstol=1e-15 itl1=2000 srcsteps=200
+alter @i.xdut.ivz[acmag] = 0
+alter @i.xdut.iz[acmag] = 1
 op
 ac dec 40 10 1e8
-let ti = i(v.xdut.vz) / (1 - i(v.xdut.vz))
+let ibreak = v(out) - v(xdut.ota_out)
+let ti = ibreak / (1 - ibreak)
 let loop_gain = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let loop_mag = mag(loop_gain)
 let loop_phase = cph(loop_gain) * 180 / pi

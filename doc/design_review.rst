@@ -93,9 +93,11 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - Every binding row can pass on a schematic core while an extracted core adds
        capacitance to Cf and misses the gain limit.
      - Blocks every binding row
-     - The core's configuration of kind analog must run every binding row's channel bench
-       with the extracted core in place, at the same corners, seeds and limits.
-     - Not built yet, listed in ``signoff/pending`` (``core_analog_config``).
+     - The core is drawn (``layout/core.tcl``), and its ``layout`` key in the channel's
+       configuration puts the extracted core (capacitance only) into every channel bench at
+       the same corners, seeds and limits. The core's own configuration of kind analog
+       judges DRC, LVS and its open-loop gain.
+     - Every row of ``signoff/orpecgamp.toml``, ``signoff run signoff/core.toml``.
    * - S3
      - Well leakage of the pseudo-resistors to the substrate was missing from the netlist,
        so dc_error could pass while silicon misses it.
@@ -112,10 +114,12 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        feedback pseudo-resistor's well on the midpoint of fb and vcm rectify the output
        swing into xm.
      - Blocks dc_error on silicon
-     - S_m's body is on vcm, and every element of the feedback pseudo-resistor has its
-       own well and gate at its own midpoint (R17).
-     - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV), recorded run
-       ``make rectify-long`` (closed channel at fast over five time constants).
+     - Not fixed. S_m's body on vcm and one well and gate per element of the feedback
+       pseudo-resistor cut the rectified current, but each left the normal-mode operating
+       point without convergence at slow (``doc/failures/rectified-shift.md``).
+     - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV), pending after
+       three recorded attempts; recorded run ``make rectify-long`` (closed channel at fast,
+       3.5 s, 4.78 mV, result fail).
    * - R13
      - The generator of the feedback netlist sat in another folder than its output.
      - Minor
@@ -131,8 +135,11 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
    * - R15
      - The planted fault's patch carried the context of an earlier OTA.
      - Minor
-     - The patch is cut against the current ``circuits/ota.spice`` and applies without fuzz.
-     - The ``faults`` check of ``signoff run``.
+     - The patch was cut against the current ``circuits/ota.spice``. Once the core ran from
+       its extracted layout, a fault in the OTA's schematic no longer reached any bench, so
+       the planted circuit fault now halves the input capacitor arrays of the feedback
+       block, which stays schematic.
+     - The ``faults`` check of ``signoff run`` (``function_typical``).
    * - R16
      - Noise had 10 % margin at fast (4.48 uVrms against 5).
      - Budget
@@ -143,15 +150,17 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - A pseudo-resistor with its well or gate on a fixed node conducts evenly in the swing,
        and the output shifts by 15 to 20 mV before its mean current is zero.
      - Blocks the DC shift and THD budgets
-     - Gate and well of each element stay on that element's midpoint, so the chain stays odd
-       and its largest junction swing is an eighth of the output swing.
+     - Not fixed. An eight-pair divider for per-element taps is 0.66 TOhm a pair at slow, so
+       its taps stand still at 10 Hz and 100 Hz and the elements conduct evenly again.
      - ``rectified_shift`` and ``thd`` rows at every corner.
    * - R18
      - The larger loads and mirrors of R16 put more capacitance on the trim nodes, and the
        settle follower at slow fell from 66.9 to 53.5 degrees of phase margin.
      - Blocks a budget
-     - Extra load on out during the settle cycle alone slows the follower's crossing.
-     - ``stability_settle`` row at every corner, ``startup`` rows.
+     - Not fixed. Six 2.4 pF units behind about 110 kOhm on out, in the settle cycle alone,
+       give 66.6 to 70.4 degrees, but the small-signal benches then find no normal-mode
+       operating point at slow (``doc/failures/settle-load-phase-margin.md``).
+     - ``stability_settle`` row at every corner, pending after three recorded attempts.
    * - R19
      - A row bench that probes a device inside the core errors once the core is extracted,
        which voids the rows of that bench.

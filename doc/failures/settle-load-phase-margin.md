@@ -16,4 +16,8 @@ A longer switch and a larger load moved the zero below the crossing. These ran i
 
 Six units behind a 0.5/20 um switch meet 63 degrees at every corner with the smallest area (9600 um2 of cmim). With it in the block, the ac and loop benches found no normal-mode operating point at typical or slow, with or without the extra options, so it is not in the netlist, and the startup bench was not run with it.
 
-Not fixed. The current netlist has 58.3, 53.5 and 56.7 degrees at typical, slow and fast, so the stability_settle row fails at every corner.
+With the core extracted and the nodesets of `normal-mode-newton.md`, the six units behind the 0.5/20 um switch (with S_m's body on vcm) gave 69.2 degrees at fast in the loop bench, but the switch's 10 um2 of channel dumped its charge into xm as S_m opened, and out sat 2.6 mV below vcm for the first 100 ms of normal mode at typical. A minimum switch with a 118 kOhm rhigh resistor in series removed that (out within 0.41 mV of vcm, as before), but the ac and loop benches still found no normal-mode operating point at slow.
+
+A return to the first-cut sizes, which met the row, was tried on the drawn core as well. The layout script does not re-flow to smaller loads (LVS and Metal2 area errors), so the enlarged devices stay.
+
+Not fixed. With the extracted core the committed netlist has 57.0 degrees at typical, and 53.5 and 56.7 degrees at slow and fast on the schematic, so the stability_settle row fails at every corner and stands in the pending list.
