@@ -4,6 +4,6 @@ The ac, loop and other small-signal benches take an operating point in normal mo
 
 Adding `vntol=1e-9 gminfactor=2` to the benches' option line recovered the committed pseudo-resistor with a 9.6 pF switched load at typical and slow (ac bench), but not the per-element pseudo-resistor at slow, nor the load of six units behind a 0.5/20 um switch in the loop bench at typical and slow.
 
-With the core extracted, the committed netlist lost its normal-mode operating point too: at typical in the ac bench, and at slow in every small-signal bench. Three changes recovered it at every corner. `vntol=1e-7` in the configuration's options let dynamic gmin stepping finish at typical. A nodeset of 0.38 V on every teraohm node (xp, xm, out, fb, the divider tap wfb and the three inner nodes of each pseudo-resistor) and of 0 V on the latch's hold node recovered slow, where a nodeset on xp, xm and out alone had not. The loop bench, which had its own flat copy of the channel, still failed with the same nodesets, and it failed even with the channel's hierarchy until its break source sat inside the copied subcircuit with a nodeset on the core's output as well. The node order that ngspice's sparse solver gets from the hierarchy decides the outcome, so the loop bench now keeps the channel's hierarchy.
+With the core extracted, the committed netlist lost its normal-mode operating point too: at typical in the ac bench, and at slow in every small-signal bench. Three changes recovered it at every corner. `vntol=1e-7` in the configuration's options let dynamic gmin stepping finish at typical. A nodeset of 0.38 V on every teraohm node (xp, xm, out, fb, the divider tap wfb and the three inner nodes of each pseudo-resistor) and of 0 V on the latch's hold node recovered slow, where a nodeset on xp, xm and out alone had not. The loop bench, which had its own flat copy of the channel, still failed with the same nodesets, and it failed even with the channel's hierarchy until its break source sat inside the copied subcircuit with a nodeset on the core's output as well. The node order that ngspice's sparse solver gets from the hierarchy decides the outcome, so the loop bench now keeps the channel's hierarchy. Its injection now runs as a current across a 1 Ohm break, so no source sits in the loop at DC, and it changes state by alter rather than by reset. That converges at typical and fast but still not at slow, where KLU, `gminfactor=2` and `vntol=1e-9` did not help either, so the stability rows have no figure at slow.
 
 The feedback repairs above still fail at slow with these nodesets, so they are not in the netlist.
