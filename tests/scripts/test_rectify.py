@@ -12,11 +12,12 @@ import sys
 import tempfile
 import unittest
 
+from stand_in import deck_on_stand_in
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "rectify.sp"
 POST = ROOT / "benches" / "rectify.py"
-INCLUDE = ".include circuits/feedback.spice"
 
 
 def post(folder):
@@ -27,12 +28,7 @@ def post(folder):
 
 
 def run_bench(stand_in):
-    lines = DECK.read_text().splitlines()
-    if INCLUDE not in lines:
-        raise AssertionError(f"{DECK} no longer has the line {INCLUDE!r}")
-    lines = [f".include {CASES / stand_in}" if line == INCLUDE else line for line in lines]
-    # first line of a deck is its title; signoff gives vdd, so the copy sets it
-    deck = "\n".join([lines[0], ".param vdd=1.2", *lines[1:]]) + "\n"
+    deck = deck_on_stand_in(DECK, stand_in)
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "rectify_test.sp"
         path.write_text(deck)
