@@ -1,5 +1,5 @@
 # orpecgamp
-SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/orpecgamp.toml
 
 .PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom gate-current crossings
