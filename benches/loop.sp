@@ -53,9 +53,8 @@ xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp cha
 cload out 0 2p
 ccmp cmp 0 10f
 
-* Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms, and
-* Newton only converges there at every corner with the extracted core when it starts
-* from vcm on each of them and from a settled latch.
+* Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms. With the
+* extracted core, Newton needs to start from vcm on each of them and from a settled latch.
 .nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38 v(xdut.xfeedback.fb)=0.38 v(xdut.xfeedback.wfb)=0.38 v(xdut.xfeedback.xpr_m.n1)=0.38 v(xdut.xfeedback.xpr_m.n2)=0.38 v(xdut.xfeedback.xpr_m.n3)=0.38 v(xdut.xfeedback.xpr_p.n1)=0.38 v(xdut.xfeedback.xpr_p.n2)=0.38 v(xdut.xfeedback.xpr_p.n3)=0.38
 .nodeset v(xdut.xlatch.hold)=0
 

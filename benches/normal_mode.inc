@@ -39,9 +39,8 @@ rc0 c0_drv c0 2k
 
 xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp channel
 
-* Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms, and
-* Newton only converges there at every corner with the extracted core when it starts
-* from vcm on each of them and from a settled latch.
+* Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms. With the
+* extracted core, Newton needs to start from vcm on each of them and from a settled latch.
 .nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(xdut.out)=0.38 v(xdut.xfeedback.fb)=0.38 v(xdut.xfeedback.wfb)=0.38 v(xdut.xfeedback.xpr_m.n1)=0.38 v(xdut.xfeedback.xpr_m.n2)=0.38 v(xdut.xfeedback.xpr_m.n3)=0.38 v(xdut.xfeedback.xpr_p.n1)=0.38 v(xdut.xfeedback.xpr_p.n2)=0.38 v(xdut.xfeedback.xpr_p.n3)=0.38
 .nodeset v(xdut.xlatch.hold)=0
 cload out 0 2p
