@@ -44,7 +44,7 @@ The figures come from the `.ci/run` of a clean clone of this tree (`signoff run`
 
 The search now centres its residual. One extra DAC unit goes to the left load while run is low, which moves every decision by half a step, so the DC error after trim is at most half a step plus mismatch (0.42 mV worst against 0.70 mV before). The code chosen without mismatch is 10000 at typical and 01111 at slow and fast, and the trim step is 0.80 mV at the input at typical (`signoff sim signoff/orpecgamp.toml trim --corner typical --samples 0`). DC error and offset before trim are read in the settle state, where out - vcm is the input offset, because in normal mode the DC point is the same but Newton does not converge on the teraohm nodes (see `doc/failures/dc-error-slow.md`). The trim bench counts the code up in one transient and reads each offset after 40 us, since a fresh operating point at each code failed at single codes with the extracted core. The settle state shorts the feedback pseudo-resistor, so DC error leaves out the leakage error, which the leakage row gives on its own. After the search, out stays within 0.41 mV of vcm over the first 10 ms of normal mode at every corner.
 
-The normal-mode operating point on the teraohm nodes is the weak spot of these benches. With the extracted core it needs a nodeset of vcm on every teraohm node, and the loop bench still finds none at slow, so the normal-mode phase margin has no figure there (87.0 degrees at slow with the schematic core). The settle follower lost its margin when the loads and mirrors were enlarged for the noise budget, and the switched settle load that restores it (66 to 70 degrees in the settle state alone) leaves the normal-mode benches without an operating point at slow. The same happens to the repairs of the DC shift under signal: S_m's body on vcm halves it at fast (2.49 mV), and one well and gate per element of the feedback pseudo-resistor brings fast to 0.63 mV, but neither converges at slow, and at typical and slow the per-element taps cannot follow a 10 Hz or 100 Hz swing. The closed channel at fast settles 4.78 mV above its DC point under a continuous 2 mV peak-to-peak tone (`make rectify-long`, recorded as a fail).
+The normal-mode operating point on the teraohm nodes is the weak spot of these benches. With the extracted core it needs a nodeset of vcm on every teraohm node, and the loop bench still finds none at slow, so the normal-mode phase margin has no figure there (87.0 degrees at slow with the schematic core). The settle follower lost its margin when the loads and mirrors were enlarged for the noise budget, and the switched settle load that restores it (66 to 70 degrees in the settle state alone) leaves the normal-mode benches without an operating point at slow. The same happens to the repairs of the DC shift under signal: S_m's body on vcm halves it at fast (2.49 mV), and one well and gate per element of the feedback pseudo-resistor brings fast to 0.63 mV, but neither converges at slow, and at typical and slow the per-element taps cannot follow a 10 Hz or 100 Hz swing. The closed channel at fast settles 4.78 mV above its DC point under a continuous 2 mV peak-to-peak tone (`make rectify-long`, recorded as a fail on the schematic core, before the core was drawn).
 
 The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best passives, ff at 1.08 V and 70 C, ff with the worst passives) were run once with the extracted core, each bench without mismatch (`make crossings`, `doc/runs/crossings.txt`). Every row with a figure there is met but the settle follower's phase margin (57.7 degrees at ss, 70 C). At ss, 0 C, 1.32 V the normal-mode benches find no operating point, and the loop bench finds none at four of the five crossings. That run used the loop bench with a source at its break, before the break became a 1 Ohm resistor.
 
