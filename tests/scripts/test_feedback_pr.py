@@ -5,24 +5,20 @@ in a copy of the deck whose include line names the stand-in.
 """
 import pathlib
 import re
-import subprocess
 import tempfile
 import unittest
 
-from stand_in import deck_on_stand_in
+from stand_in import run_on_stand_in
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "feedback_pr.sp"
 
 
 def run_bench(stand_in):
-    deck = deck_on_stand_in(DECK, stand_in)
     with tempfile.TemporaryDirectory() as folder:
-        path = pathlib.Path(folder) / "feedback_pr_test.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=60)
+        printed = run_on_stand_in(DECK, stand_in, folder, 60)
     figures = {}
-    for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
+    for match in re.finditer(r"^(\w+) = (\S+)$", printed, re.MULTILINE):
         figures[match.group(1)] = float(match.group(2))
     return figures
 

@@ -12,7 +12,7 @@ import sys
 import tempfile
 import unittest
 
-from stand_in import deck_on_stand_in
+from stand_in import run_on_stand_in
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -28,12 +28,8 @@ def post(folder):
 
 
 def run_bench(stand_in):
-    deck = deck_on_stand_in(DECK, stand_in)
     with tempfile.TemporaryDirectory() as folder:
-        path = pathlib.Path(folder) / "rectify_test.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=120)
-        (pathlib.Path(folder) / "run.log").write_text(result.stdout)
+        (pathlib.Path(folder) / "run.log").write_text(run_on_stand_in(DECK, stand_in, folder, 120))
         return post(folder)
 
 
