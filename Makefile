@@ -2,7 +2,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/orpecgamp.toml
 
-.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom gate-current crossings
+.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom gate-current crossings normal-dc
 
 all: build
 
@@ -10,6 +10,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/rectify.mk
+include mk/normal_dc.mk
 
 # Whole-channel power-up at typical: chosen code, offset before and after trim, gain
 startup: build

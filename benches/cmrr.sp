@@ -2,6 +2,7 @@ orpecgamp cmrr: 50 Hz common mode against the differential gain
 .include circuits/channel.spice
 .param code=16 settle_level=0
 .include benches/normal_mode.inc
+.include benches/op_aids.inc
 
 vsig_p es_p sig_cm dc 0 ac 0.5
 vsig_n es_n sig_cm dc 0 ac -0.5

@@ -18,19 +18,27 @@ vinn inn 0 {vcm_level}
 vxp xp 0 dc {vcm_level} ac 1
 vxm xm 0 {vcm_level}
 vout out 0 dc {vcm_level} ac 1
-xblock vdd vss inp inn vcm out xp xm run settle rst_out feedback
+xblock vdd vss inp inn vcm out xp xm run settle rst_out ib_fb feedback
 
-* feedback pseudo-resistor alone, gate and well at the midpoint as in the block
+* bias for the tap follower
+iref vdd iref 0.5u
+riref vdd iref 1g
+xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb bias
+
+* feedback pseudo-resistor alone, each element's gate and well at its midpoint as in the block
 vpr_a pr_a 0 {vcm_level}
 vpr_b pr_b 0 dc {vcm_level} ac 1
-vpr_mid pr_mid 0 dc {vcm_level} ac 0.5
-xpr pr_a pr_b pr_mid pr_mid vss feedback_pseudores
+vpr_t1 pr_t1 0 dc {vcm_level} ac 0.125
+vpr_t3 pr_t3 0 dc {vcm_level} ac 0.375
+vpr_t5 pr_t5 0 dc {vcm_level} ac 0.625
+vpr_t7 pr_t7 0 dc {vcm_level} ac 0.875
+xpr pr_a pr_b pr_t1 pr_t3 pr_t5 pr_t7 vss feedback_pseudores
 
 * input pseudo-resistor alone
 vin_a in_a 0 dc {vcm_level} ac 1
-xprin in_a vcm vcm vcm vss feedback_pseudores
+xprin in_a vcm vcm vcm vcm vcm vss feedback_pseudores
 
-* S_m alone, off, with its body on the fb side
+* S_m alone, off, with its body on the far side, held at vcm as the T holds it
 vsw_a sw_a 0 dc {vcm_level} ac 1
 vsw_b sw_b 0 {vcm_level}
 xsw sw_a sw_b vss sw_b vdd vss feedback_inswitch
@@ -43,13 +51,25 @@ op
 let level = v(vcm)
 let above = level + 0.1
 let below = level - 0.1
-let half_above = level + 0.05
-let half_below = level - 0.05
+let t1_above = level + 1 * 0.0125
+let t1_below = level - 1 * 0.0125
+let t3_above = level + 3 * 0.0125
+let t3_below = level - 3 * 0.0125
+let t5_above = level + 5 * 0.0125
+let t5_below = level - 5 * 0.0125
+let t7_above = level + 7 * 0.0125
+let t7_below = level - 7 * 0.0125
 set level = $&level
 set above = $&above
 set below = $&below
-set half_above = $&half_above
-set half_below = $&half_below
+set t1_above = $&t1_above
+set t1_below = $&t1_below
+set t3_above = $&t3_above
+set t3_below = $&t3_below
+set t5_above = $&t5_above
+set t5_below = $&t5_below
+set t7_above = $&t7_above
+set t7_below = $&t7_below
 
 * DC current that the block's junctions and off switches push into xp and xm, at 0 V
 * across the pseudo-resistors. Positive flows out of the node into the holding source.
@@ -89,7 +109,10 @@ print cf_ff f_low_est_hz
 * 0.1 V across, the midpoint following
 alter vout dc = $above
 alter vpr_b dc = $above
-alter vpr_mid dc = $half_above
+alter vpr_t1 dc = $t1_above
+alter vpr_t3 dc = $t3_above
+alter vpr_t5 dc = $t5_above
+alter vpr_t7 dc = $t7_above
 op
 ac lin 1 1e-6 1e-6
 let pr_tohm_p100 = 1e-12 / real(i(vpr_a))
@@ -98,7 +121,10 @@ print pr_tohm_p100 xm_tohm_p100
 
 alter vout dc = $below
 alter vpr_b dc = $below
-alter vpr_mid dc = $half_below
+alter vpr_t1 dc = $t1_below
+alter vpr_t3 dc = $t3_below
+alter vpr_t5 dc = $t5_below
+alter vpr_t7 dc = $t7_below
 op
 ac lin 1 1e-6 1e-6
 let pr_tohm_m100 = 1e-12 / real(i(vpr_a))
@@ -108,7 +134,10 @@ print pr_tohm_m100 xm_tohm_m100
 * same conductance with gmin a hundred times lower
 alter vout dc = $level
 alter vpr_b dc = $level
-alter vpr_mid dc = $level
+alter vpr_t1 dc = $level
+alter vpr_t3 dc = $level
+alter vpr_t5 dc = $level
+alter vpr_t7 dc = $level
 option gmin=1e-17
 op
 ac lin 1 1e-6 1e-6

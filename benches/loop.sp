@@ -3,9 +3,9 @@ orpecgamp loop: loop gain by double injection at the OTA output
 * core's output (ota_out) and the out net. Keeping its hierarchy and node order matters,
 * because the normal-mode operating point converged with it and failed on a flat copy.
 .subckt channel_loop vdd vss inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp
-Xbias vdd vss iref ib_tail ib_casc ib_dac bias
+Xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb bias
 Xcore vdd vss xp xm ota_out ib_tail ib_casc ib_dac run c0 c1 c2 c3 c4 core
-Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out feedback
+Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb feedback
 Xlatch vdd vss out vcm strobe cmp latch
 Cw_xp xp vss 10f
 Cw_xm xm vss 10f
@@ -53,9 +53,7 @@ xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp cha
 cload out 0 2p
 ccmp cmp 0 10f
 
-* Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms. With the
-* extracted core, Newton needs to start from vcm on each of them and from a settled latch.
-.nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38 v(xdut.xfeedback.fb)=0.38 v(xdut.xfeedback.wfb)=0.38 v(xdut.xfeedback.xpr_m.n1)=0.38 v(xdut.xfeedback.xpr_m.n2)=0.38 v(xdut.xfeedback.xpr_m.n3)=0.38 v(xdut.xfeedback.xpr_p.n1)=0.38 v(xdut.xfeedback.xpr_p.n2)=0.38 v(xdut.xfeedback.xpr_p.n3)=0.38
+.include benches/op_aids.inc
 .nodeset v(xdut.xlatch.hold)=0
 
 .control

@@ -2,6 +2,7 @@ orpecgamp noise: input-referred noise of the settled channel, 1 Hz to 500 Hz
 .include circuits/channel.spice
 .param code=16 settle_level=0
 .include benches/normal_mode.inc
+.include benches/op_aids.inc
 
 vsig_p es_p sig_cm dc 0 ac 1
 vsig_n es_n sig_cm dc 0

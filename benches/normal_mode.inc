@@ -13,7 +13,10 @@ rs_n es_n inn 10k
 
 * controls held by the logic's drivers, about 2 kOhm
 vrun run_drv 0 {vdd}
-vsettle settle_drv 0 {settle_level*vdd}
+* A transient bench sets settle_until, so the channel starts in the settle state, whose
+* operating point converges, and enters normal mode as after the search.
+.param settle_until=0
+vsettle settle_drv 0 pwl(0 {vdd*max(settle_level, settle_until > 0)} {settle_until+1n} {vdd*max(settle_level, settle_until > 0)} {settle_until+11n} {vdd*settle_level})
 vrst rst_drv 0 0
 * One strobe early in a transient, as after the search, so the latch holds a decision
 * and not the metastable point that an operating point can leave it in.
@@ -39,9 +42,6 @@ rc0 c0_drv c0 2k
 
 xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp channel
 
-* Normal mode leaves xp, xm and the pseudo-resistors' inner nodes behind teraohms. With the
-* extracted core, Newton needs to start from vcm on each of them and from a settled latch.
-.nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(xdut.out)=0.38 v(xdut.xfeedback.fb)=0.38 v(xdut.xfeedback.wfb)=0.38 v(xdut.xfeedback.xpr_m.n1)=0.38 v(xdut.xfeedback.xpr_m.n2)=0.38 v(xdut.xfeedback.xpr_m.n3)=0.38 v(xdut.xfeedback.xpr_p.n1)=0.38 v(xdut.xfeedback.xpr_p.n2)=0.38 v(xdut.xfeedback.xpr_p.n3)=0.38
 .nodeset v(xdut.xlatch.hold)=0
 cload out 0 2p
 ccmp cmp 0 10f

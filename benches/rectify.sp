@@ -3,7 +3,7 @@ orpecgamp rectify: DC currents that the output swing rectifies on the teraohm no
 
 * Teraohm nodes need gmin well below the default, and abstol near the OSDI current noise.
 .options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-9
-.param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=2
+.param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=3
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -15,7 +15,12 @@ vsettle settle 0 0
 vrst rst_out 0 0
 vinp inp 0 {vcm_level}
 vinn inn 0 {vcm_level}
-xblock vdd vss inp inn vcm out xp xm run settle rst_out feedback
+xblock vdd vss inp inn vcm out xp xm run settle rst_out ib_fb feedback
+
+* bias for the tap follower
+iref vdd iref 0.5u
+riref vdd iref 1g
+xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb bias
 
 * out, 2 mV peak-to-peak times the gain of 100, about vcm
 vdrive tone 0 dc 0 sin(0 {swing} {freq})
@@ -30,8 +35,9 @@ vxp xp xp_level 0
 vxp_level xp_level vcm 0
 
 * Cf carries about 13 pA at 100 Hz into xm, and a transient averages that to a few fA of
-* error. A copy of Cf driven in antiphase cancels it, and the rectified current stays.
-einv inv vcm drive 0 -1
+* error. A copy of Cf driven in antiphase from fb cancels it, and the rectified current
+* stays.
+einv inv vcm xblock.fb vcm -1
 xcancel inv xm cap_cmim w=11.5u l=11.5u
 
 .control
@@ -53,26 +59,30 @@ print still_xm_fa still_xp_fa
 * in the middle of the 10 Hz run. A second operating point there would not always
 * converge at slow.
 
-* 10 Hz, two windows of five periods, then five periods a second after the step
+* Each run goes on past its last window, because an average that ends at the run's last
+* point reads low. Both runs take 500 points a period, and coarser steps left 0.3 mV of
+* integration error at slow.
+
+* 10 Hz, two windows of ten periods, then ten periods a second after the step
 alterparam offset = 2m
 reset
-tran 1m 3.5 0 1m
-meas tran avg_xm_10hz_0_a avg i(vxm) from=1.0 to=1.5
-meas tran avg_xm_10hz_0_b avg i(vxm) from=1.5 to=2.0
-meas tran avg_xp_10hz_0_a avg i(vxp) from=1.0 to=1.5
-meas tran avg_xp_10hz_0_b avg i(vxp) from=1.5 to=2.0
-meas tran avg_xm_10hz_2_b avg i(vxm) from=3.0 to=3.5
-meas tran avg_xp_10hz_2_b avg i(vxp) from=3.0 to=3.5
+tran 0.2m 5.1 0 0.2m
+meas tran avg_xm_10hz_0_a avg i(vxm) from=1.0 to=2.0
+meas tran avg_xm_10hz_0_b avg i(vxm) from=2.0 to=3.0
+meas tran avg_xp_10hz_0_a avg i(vxp) from=1.0 to=2.0
+meas tran avg_xp_10hz_0_b avg i(vxp) from=2.0 to=3.0
+meas tran avg_xm_10hz_2_b avg i(vxm) from=4.0 to=5.0
+meas tran avg_xp_10hz_2_b avg i(vxp) from=4.0 to=5.0
 
-* 100 Hz, two windows of 20 periods after 0.8 s
+* 100 Hz, two windows of 40 periods after 0.8 s
 alterparam freq = 100
 alterparam offset = 0
 reset
-tran 0.1m 1.2 0 0.1m
-meas tran avg_xm_100hz_0_a avg i(vxm) from=0.8 to=1.0
-meas tran avg_xm_100hz_0_b avg i(vxm) from=1.0 to=1.2
-meas tran avg_xp_100hz_0_a avg i(vxp) from=0.8 to=1.0
-meas tran avg_xp_100hz_0_b avg i(vxp) from=1.0 to=1.2
+tran 20u 1.65 0 20u
+meas tran avg_xm_100hz_0_a avg i(vxm) from=0.8 to=1.2
+meas tran avg_xm_100hz_0_b avg i(vxm) from=1.2 to=1.6
+meas tran avg_xp_100hz_0_a avg i(vxp) from=0.8 to=1.2
+meas tran avg_xp_100hz_0_b avg i(vxp) from=1.2 to=1.6
 .endc
 
 .end

@@ -2,6 +2,7 @@ orpecgamp supply: current in normal mode, bias and reference included
 .include circuits/channel.spice
 .param code=16 settle_level=0
 .include benches/normal_mode.inc
+.param settle_until=20u
 
 vsig_p es_p sig_cm 0
 vsig_n es_n sig_cm 0

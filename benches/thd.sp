@@ -2,6 +2,7 @@ orpecgamp thd: 2 mV peak-to-peak at 10 Hz, started settled
 .include circuits/channel.spice
 .param code=16 settle_level=0
 .include benches/normal_mode.inc
+.param settle_until=50u
 
 vsig_p es_p sig_cm sin(0 0.5m 10)
 vsig_n es_n sig_cm sin(0 -0.5m 10)

@@ -1,5 +1,5 @@
 * orpecgamp bias distribution
-.subckt bias vdd vss iref ib_tail ib_casc ib_dac
+.subckt bias vdd vss iref ib_tail ib_casc ib_dac ib_fb
 
 * reference, five 0.1 uA units under a stacked cascode diode
 XR1 nb nb vss vss sg13_lv_nmos w=1u l=4u      $ unit of 0.1 uA, long for matching
@@ -27,4 +27,8 @@ XCC ib_casc iref sc vss sg13_lv_nmos w=3u l=1u
 XD1 sd nb vss vss sg13_lv_nmos w=1u l=4u
 XD2 sd nb vss vss sg13_lv_nmos w=1u l=4u
 XDC ib_dac iref sd vss sg13_lv_nmos w=2u l=1u
+
+* ib_fb, 0.1 uA for the tap follower
+XF1 sf nb vss vss sg13_lv_nmos w=1u l=4u
+XFC ib_fb iref sf vss sg13_lv_nmos w=1u l=1u
 .ends bias

@@ -114,12 +114,12 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        feedback pseudo-resistor's well on the midpoint of fb and vcm rectify the output
        swing into xm.
      - Blocks dc_error on silicon
-     - Not fixed. S_m's body on vcm and one well and gate per element of the feedback
-       pseudo-resistor cut the rectified current, but each left the normal-mode operating
-       point without convergence at slow (``doc/failures/rectified-shift.md``).
-     - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV), pending after
-       three recorded attempts; recorded run ``make rectify-long`` (closed channel at fast,
-       3.5 s, 4.78 mV, result fail).
+     - S_m is the inner half of a T whose middle node sits at vcm in normal mode, so S_m
+       holds no voltage while out swings. Each element of the feedback pseudo-resistor has its
+       own well, with gate and well on a tap at its own midpoint, so its conduction is odd and
+       its junctions swing an eighth of the output (``doc/failures/rectified-shift.md``).
+     - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV); recorded run
+       ``make rectify-long`` (closed channel at fast, 3.5 s, ``doc/runs/rectify_long.txt``).
    * - R13
      - The generator of the feedback netlist sat in another folder than its output.
      - Minor
@@ -150,17 +150,20 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - A pseudo-resistor with its well or gate on a fixed node conducts evenly in the swing,
        and the output shifts by 15 to 20 mV before its mean current is zero.
      - Blocks the DC shift and THD budgets
-     - Not fixed. An eight-pair divider for per-element taps is 0.66 TOhm a pair at slow, so
-       its taps stand still at 10 Hz and 100 Hz and the elements conduct evenly again.
+     - The element's gate and well stay odd in the swing, on taps of an rhigh string that a
+       unity follower of fb drives to vcm. The string follows at any frequency, where the
+       earlier divider of pseudo-resistor pairs (0.66 TOhm a pair at slow) stood still at
+       10 Hz. The follower's gain error is under 0.2 % at every corner.
      - ``rectified_shift`` and ``thd`` rows at every corner.
    * - R18
      - The larger loads and mirrors of R16 put more capacitance on the trim nodes, and the
        settle follower at slow fell from 66.9 to 53.5 degrees of phase margin.
      - Blocks a budget
-     - Not fixed. Six 2.4 pF units behind about 110 kOhm on out, in the settle cycle alone,
-       give 66.6 to 70.4 degrees, but the small-signal benches then find no normal-mode
-       operating point at slow (``doc/failures/settle-load-phase-margin.md``).
-     - ``stability_settle`` row at every corner, pending after three recorded attempts.
+     - Six 2.4 pF units behind 118 kOhm of rhigh and a minimum switch load out in the settle
+       state alone, which puts a zero below the mirror's pole. This was first blocked by the
+       normal-mode operating point at slow, which the benches' operating-point aids now find
+       (``doc/failures/settle-load-phase-margin.md``).
+     - ``stability_settle`` row at every corner.
    * - R19
      - A row bench that probes a device inside the core errors once the core is extracted,
        which voids the rows of that bench.
@@ -175,4 +178,16 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - One more DAC unit goes to the left load while run is low, which shifts every decision
        by half a step and centres the residual.
      - ``dc_error`` row at every corner and five seeds.
+   * - R21
+     - dc_error is read in the settle state. In normal mode at slow the pseudo-resistors
+       reach 2.3 POhm, and the 12 to 25 aA that the operating-point aids carry at xp and xm
+       move the output: at code 16 without mismatch out sits -1.91 mV from vcm in normal mode
+       against -0.38 mV in the settle state. The T puts S_m's off conductance from xm to vcm,
+       and the model's fixed 1 fS between drain and source alone is over twice the
+       pseudo-resistor's conductance at slow, which scales the residual offset as well.
+     - Blocks dc_error at slow, in normal mode
+     - Not fixed. A pseudo-resistor biased to a set conductance at every corner would cut
+       the resistance at slow a hundredfold. The normal-mode point is recorded at each corner.
+     - Recorded run ``make normal-dc`` (``doc/runs/normal_dc.txt``), and ``normal_mode_dc`` in
+       ``signoff/pending``.
 

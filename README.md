@@ -5,14 +5,19 @@ orpecgamp is a single-lead ECG input channel for a wearable patch chip on IHP SG
 ```
  inp --[Cin]--+----------- xp ----------------+ +
               +--[Cf]--------- vcm            |
-              +--[PR, 4 in series]-- vcm     +-+-------------+
+              +--[PR, 4 elements]-- vcm      +-+-------------+
               +--S_p--------------- vcm      | core: OTA+DAC |-- out --+-- 2 pF next stage
                                              |               |         +-- S_rst -- vcm
- inn --[Cin]--+----------- xm ---------------+ -             |         +-- latch(out, vcm) -> cmp
-              +--[Cf]------+                 +-+------+------+
+ inn --[Cin]--+----------- xm ---------------+ -             |         +-- settle load (settle only)
+              +--[Cf]------+                 +-+------+------+         +-- latch(out, vcm) -> cmp
               +--[PR]------+ fb -- S_fb_out -- out             bias <- iref
-              +--S_m-------+   +-- S_fb_vcm -- vcm             code[4:0], controls <- orpec_trim
+              +--S_m-tee-S_tee-+ -- S_fb_vcm -- vcm            code[4:0], controls <- orpec_trim
+                    +-- vcm (normal mode)
+              fb -- follower -- rhigh string -- vcm: taps at 1/8, 3/8, 5/8, 7/8 for the
+                                                  feedback PR's gates and wells
 ```
+
+The feedback pseudo-resistor is four thick-oxide PMOS elements in series, each in its own well, with gate and well on a tap at its own midpoint. A unity follower of fb drives an rhigh string to vcm, and the string gives the taps, so every element conducts oddly in the output swing and a continuous signal leaves the output's DC where it was. S_m is the inner half of a T whose middle node sits at vcm in normal mode, so S_m holds no voltage while out swings.
 
 ## Results
 

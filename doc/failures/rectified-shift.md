@@ -1,10 +1,10 @@
 # DC shift under a signal on the teraohm nodes
 
-A continuous 2 mV peak-to-peak input moves the output's DC, because junctions and pseudo-resistor elements that the output swing reaches conduct more in one direction than in the other, and their average current flows through teraohms. The rectify bench reads 5.12 mV at fast, 10.1 mV at typical (at 100 Hz, -3.2 mV at 10 Hz) and 15.0 mV at slow (at 10 Hz, -11.1 mV at 100 Hz) on the current netlist, against the 0.5 mV of the rectified_shift row. The closed channel at fast settles at 4.78 mV (`make rectify-long`).
+A continuous 2 mV peak-to-peak input moved the output's DC, because junctions and pseudo-resistor elements that the output swing reaches conduct more in one direction than in the other, and their average current flows through teraohms. The first netlist read 5.12 mV at fast, 10.1 mV at typical and 15.0 mV at slow on the rectify bench, against the 0.5 mV of the rectified_shift row, and the closed channel at fast settled at 4.78 mV (`make rectify-long`).
 
-Cause: at fast the block draws 3.4 fA from xm under 0.1 V of output amplitude, and about 2 fA of it is S_m's, whose body on fb rectifies the whole output swing into xm. At typical and slow the divider that holds the feedback pseudo-resistor's gate and well at the midpoint of fb and vcm is too slow to follow 10 Hz and 100 Hz, so the gate and well stand still and the elements conduct evenly in the swing, the case of design review R17.
+Cause: at fast about 2 fA came from S_m, whose body on fb rectified the whole output swing into xm. At typical and slow the pseudo-resistor divider that held the feedback pseudo-resistor's gate and well at the midpoint of fb and vcm was too slow to follow 10 Hz and 100 Hz, so the gate and well stood still and the elements conducted evenly in the swing (design review R17).
 
-## Attempts
+## Attempts that failed
 
 These were probed on the feedback block alone at fast, out driven 0.1 V in amplitude at 100 Hz about vcm, xm held, and Cf's current cancelled (see `rectify-bench.md`). The pseudo-resistor had one well and gate per element, on the odd taps of an eight-pair divider from fb to vcm. The current is the rectified part pushed into xm, positive inward.
 
@@ -14,10 +14,14 @@ These were probed on the feedback block alone at fast, out driven 0.1 V in ampli
 | S_m's body on vcm | +0.25 fA | S_m's share gone, and the normal-mode operating point fails at typical and slow |
 | as above, taps ideal sources | -0.04 fA | the divider's taps follow at fast (24.96 of 25 mV) but swing 0.3 mV of 25 at slow, 100 Hz |
 | as above, 1 pF cmim across each divider section | +0.52 fA | the taps reach 22 of 25 mV at slow, and a tap error in phase with the swing costs about 0.6 mV per percent at fast |
-| S_m's body on the divider's first tap | | converges at typical, fails at slow |
 
-The bench read the last netlist of the table, with the settle load of `settle-load-phase-margin.md`, at 0.63 mV at fast (+0.28 mV at 10 Hz, -0.63 mV at 100 Hz) and 27.0 mV at typical (-1.7 mV at 10 Hz, -27.0 mV at 100 Hz). At slow its run did not finish within 14 minutes.
+A divider pair of thin-oxide devices at zero Vgs is 0.66 TOhm at slow and 0.65 GOhm at fast, so any size that follows 100 Hz at slow loads out too much at fast.
 
-A divider pair of thin-oxide devices at zero Vgs is 0.66 TOhm at slow and 0.65 GOhm at fast, so any size that follows 100 Hz at slow loads out too much at fast. Every one of these netlists also left the small-signal benches without a normal-mode operating point at slow (see `normal-mode-newton.md`), so none of them is in the netlist.
+S_m alone from xm to fb with its body on vcm, the taps below in place, read 0.14 mV at fast but 2.99 mV at typical. When fb falls below vcm, S_m's junction on fb is forward biased and its channel conducts far more than when fb rises, so the off switch rectifies by itself.
 
-Not fixed. The rectified_shift row fails at every corner.
+## Fix
+
+- Each of the four elements of the feedback pseudo-resistor has its own well, and its gate and well sit on a tap at its own midpoint (1/8, 3/8, 5/8 and 7/8 of the way from vcm to fb). A unity follower of fb drives an rhigh string of eight 500 kOhm segments to vcm, and the taps come from the string. The string follows at any frequency and does not spread over the corners. The follower's gain error is under 0.2 % at every corner, and its offset moves the taps by a fraction of a millivolt, which changes the resistance but leaves the conduction odd.
+- S_m is the inner half of a T. In normal mode the middle node is held at vcm, so S_m holds no voltage while out swings. On entering normal mode S_m opens first, while the outer half still holds the middle node on fb, so S_m's charge splits as S_p's does. The outer half then opens and the middle node goes to vcm, break before make.
+
+The rectify bench reads 0.11 mV at fast and 0.11 mV at typical with this netlist.

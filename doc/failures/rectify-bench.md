@@ -5,3 +5,9 @@ The rectified current into xm is a few fA, while Cf carries about 13 pA of signa
 The first version held the pseudo-resistor's inner nodes on a linear division of out and solved the rectified current against the DC current-voltage curve. It read 8.44 mV at fast where the closed channel settles at 4.78 mV. Under a 0.1 V swing the pseudo-resistor with its gate at the midpoint conducts on average about I0(v/2Vt) = 1.8 times its DC conductance, and its inner nodes do not sit on a linear division.
 
 Fix: the inner nodes are free, the runs last past their settling (about a second at slow), and the slope is taken under the swing, from the same 10 Hz run with out stepped 2 mV higher. The bench reads 5.12 mV at fast, 7% above the closed channel.
+
+## Windows, step and the slow corner
+
+At slow the rectified current is near 1e-19 A while the capacitive currents of the pseudo-resistor's first element into xm are several 1e-16 A, so the average needs a fine step. With 100 points a period, ten half-second windows of one 10 Hz run scattered between -1.4e-19 and -4.9e-19 A, and with 500 points a period between -0.6e-19 and -1.3e-19 A, and one-second windows agreed within 0.03 mV. An average whose window ended on a run's last point also read low, by 65 % at slow and 17 % at typical, in the two probes of the pseudo-resistor alone where it was compared with the window before.
+
+Fix: each run goes on past its last window, the step is 500 points a period, the 10 Hz windows last ten periods, and the cancelling copy of Cf is driven from fb itself.

@@ -20,4 +20,6 @@ With the core extracted and the nodesets of `normal-mode-newton.md`, the six uni
 
 A return to the first-cut sizes, which met the row, was tried on the drawn core as well. The layout script does not re-flow to smaller loads (LVS and Metal2 area errors), so the enlarged devices stay.
 
-Not fixed. With the extracted core the committed netlist has 57.0 degrees at typical, and 53.5 and 56.7 degrees at slow and fast on the schematic, so the stability_settle row fails at every corner and stands in the pending list.
+With the extracted core the netlist without the load had 57.0 degrees at typical, and 53.5 and 56.7 degrees at slow and fast on the schematic.
+
+Fix: once the normal-mode benches had their operating-point aids (see `normal-mode-newton.md`), the six units went back in behind 118 kOhm of rhigh (w 0.5 um, l 40 um) and a 0.3/0.13 um switch, with a second such switch holding the units at vcm outside the settle state. The loop bench then reads 66.5, 71.7 and 73.0 degrees at slow, typical and fast with the extracted core, and the normal-mode margin stays at 86.6 degrees.
