@@ -3,7 +3,7 @@ orpecgamp rectify: DC currents that the output swing rectifies on the teraohm no
 
 * Teraohm nodes need gmin well below the default, and abstol near the OSDI current noise.
 .options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-9
-.param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=3
+.param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=4
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -63,16 +63,16 @@ print still_xm_fa still_xp_fa
 * point reads low. Both runs take 500 points a period, and coarser steps left 0.3 mV of
 * integration error at slow.
 
-* 10 Hz, two windows of ten periods, then ten periods a second after the step
+* 10 Hz, two windows of 15 periods, then 15 periods a second after the step
 alterparam offset = 2m
 reset
-tran 0.2m 5.1 0 0.2m
-meas tran avg_xm_10hz_0_a avg i(vxm) from=1.0 to=2.0
-meas tran avg_xm_10hz_0_b avg i(vxm) from=2.0 to=3.0
-meas tran avg_xp_10hz_0_a avg i(vxp) from=1.0 to=2.0
-meas tran avg_xp_10hz_0_b avg i(vxp) from=2.0 to=3.0
-meas tran avg_xm_10hz_2_b avg i(vxm) from=4.0 to=5.0
-meas tran avg_xp_10hz_2_b avg i(vxp) from=4.0 to=5.0
+tran 0.2m 6.6 0 0.2m
+meas tran avg_xm_10hz_0_a avg i(vxm) from=1.0 to=2.5
+meas tran avg_xm_10hz_0_b avg i(vxm) from=2.5 to=4.0
+meas tran avg_xp_10hz_0_a avg i(vxp) from=1.0 to=2.5
+meas tran avg_xp_10hz_0_b avg i(vxp) from=2.5 to=4.0
+meas tran avg_xm_10hz_2_b avg i(vxm) from=5.0 to=6.5
+meas tran avg_xp_10hz_2_b avg i(vxp) from=5.0 to=6.5
 
 * 100 Hz, two windows of 40 periods after 0.8 s
 alterparam freq = 100

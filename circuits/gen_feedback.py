@@ -29,20 +29,22 @@ xe4 n3 b tap7 vss feedback_prelement
 
 * unity follower of fb, driving the tap string
 * A gain error moves every tap off its element's midpoint in phase with the swing, and
-* 0.1 % of it costs about 0.1 mV of DC shift. Two stages keep it under 0.2 % into the
-* string. The pair sits in its own well on the tail, for headroom at ss 0 C 1.08 V.
+* 0.1 % of it costs about 0.1 mV of DC shift. Two stages keep it under 0.3 % into the
+* string. An offset moves the taps' DC, so the chain's junctions leak into xm, and the long
+* mirror holds it near 0.4 mV sigma. The pair sits in its own well on the tail, for
+* headroom at ss 0 C 1.08 V.
 .subckt feedback_follower in out ib vdd vss
 xref ib ib vdd vdd sg13_lv_pmos w=1u l=8u         $ 0.1 uA from the bias block
 xtail tail ib vdd vdd sg13_lv_pmos w=1u l=8u      $ 50 nA a side, deep in weak inversion
-xin1 x1 out tail tail sg13_lv_pmos w=8u l=8u
-xin2 x2 in tail tail sg13_lv_pmos w=8u l=8u
-xload1 x1 x1 vss vss sg13_lv_nmos w=1u l=16u
-xload2 x2 x1 vss vss sg13_lv_nmos w=1u l=16u
-xsink out x2 vss vss sg13_lv_nmos w=6u l=16u       $ six loads' width at six times their current
+xin1 x1 out tail tail sg13_lv_pmos w=16u l=8u
+xin2 x2 in tail tail sg13_lv_pmos w=16u l=8u
+xload1 x1 x1 vss vss sg13_lv_nmos w=2u l=32u       $ its mismatch sets most of the offset
+xload2 x2 x1 vss vss sg13_lv_nmos w=2u l=32u
+xsink out x2 vss vss sg13_lv_nmos w=12u l=32u      $ six loads' width at six times their current
 xsrc1 out ib vdd vdd sg13_lv_pmos w=1u l=8u       $ 0.3 uA, about ten times the string's current at 0.1 V
 xsrc2 out ib vdd vdd sg13_lv_pmos w=1u l=8u
 xsrc3 out ib vdd vdd sg13_lv_pmos w=1u l=8u
-xcc out x2 cap_cmim w=18u l=18u                   $ 0.5 pF, unity gain near 400 kHz
+xcc out x2 cap_cmim w=36u l=36u                   $ 2 pF, unity gain near 70 kHz, well below the long mirror's pole
 .ends feedback_follower
 
 * tap string, eight equal segments from the follower to vcm
@@ -138,6 +140,7 @@ xs_rst out rst_buf vcm vss sg13_lv_nmos w=2u l=0.13u   $ 2 pF to vcm in well und
 * point at slow.
 xr_load out load_r vss rhigh w=0.5u l=40u
 xs_load load_r settle_buf load vss sg13_lv_nmos w=0.3u l=0.13u
+xs_load_p load_r settle_b load vdd sg13_lv_pmos w=0.3u l=0.13u $ with its NMOS, passes out at any level
 xs_load_hold load load_hold vcm vss sg13_lv_nmos w=0.3u l=0.13u
 xload_hold settle settle_buf load_hold vdd vss feedback_nor2
 xc_load1 vcm load cap_cmim w=40u l=40u
