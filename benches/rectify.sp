@@ -60,8 +60,8 @@ print still_xm_fa still_xp_fa
 * converge at slow.
 
 * Each run goes on past its last window, because an average that ends at the run's last
-* point reads low. Both runs take 500 points a period, and coarser steps left 0.3 mV of
-* integration error at slow.
+* point reads low. The 10 Hz run takes 500 points a period and the 100 Hz run 250, with
+* longer windows; 100 points a period left 0.3 mV of integration error at slow.
 
 * 10 Hz, two windows of 15 periods, then 15 periods a second after the step
 alterparam offset = 2m
@@ -78,7 +78,7 @@ meas tran avg_xp_10hz_2_b avg i(vxp) from=5.0 to=6.5
 alterparam freq = 100
 alterparam offset = 0
 reset
-tran 20u 1.65 0 20u
+tran 40u 1.65 0 40u
 meas tran avg_xm_100hz_0_a avg i(vxm) from=0.8 to=1.2
 meas tran avg_xm_100hz_0_b avg i(vxm) from=1.2 to=1.6
 meas tran avg_xp_100hz_0_a avg i(vxp) from=0.8 to=1.2

@@ -118,8 +118,10 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        holds no voltage while out swings. Each element of the feedback pseudo-resistor has its
        own well, with gate and well on a tap at its own midpoint, so its conduction is odd and
        its junctions swing an eighth of the output (``doc/failures/rectified-shift.md``).
-     - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV); recorded run
-       ``make rectify-long`` (closed channel at fast, 3.5 s, ``doc/runs/rectify_long.txt``).
+     - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV). Recorded run
+       ``make rectify-long`` (``doc/runs/rectify_long.txt``): the closed channel at fast
+       settles 0.69 mV from its still level (4.78 mV before), above the limit and above the
+       bench's figure, for a reason not found yet; it stands in ``signoff/pending``.
    * - R13
      - The generator of the feedback netlist sat in another folder than its output.
      - Minor
@@ -181,7 +183,7 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
    * - R21
      - dc_error is read in the settle state. In normal mode at slow the pseudo-resistors
        reach 2.3 POhm, and the 12 to 25 aA that the operating-point aids carry at xp and xm
-       move the output: at code 16 without mismatch out sits -1.91 mV from vcm in normal mode
+       move the output: at code 16 without mismatch out sits -2.04 mV from vcm in normal mode
        against -0.38 mV in the settle state. The T puts S_m's off conductance from xm to vcm,
        and the model's fixed 1 fS between drain and source alone is over twice the
        pseudo-resistor's conductance at slow, which scales the residual offset as well.

@@ -10,4 +10,6 @@ Fix: the inner nodes are free, the runs last past their settling (about a second
 
 At slow the rectified current is near 1e-19 A while the capacitive currents of the pseudo-resistor's first element into xm are several 1e-16 A, so the average needs a fine step. With 100 points a period, ten half-second windows of one 10 Hz run scattered between -1.4e-19 and -4.9e-19 A, and with 500 points a period between -0.6e-19 and -1.3e-19 A, and one-second windows agreed within 0.03 mV. An average whose window ended on a run's last point also read low, by 65 % at slow and 17 % at typical, in the two probes of the pseudo-resistor alone where it was compared with the window before.
 
-Fix: each run goes on past its last window, the step is 500 points a period, the 10 Hz windows last ten periods, and the cancelling copy of Cf is driven from fb itself.
+Fix: each run goes on past its last window, the step is 500 points a period at 10 Hz and 250 at 100 Hz, the 10 Hz windows last 15 periods and the 100 Hz windows 40, and the cancelling copy of Cf is driven from fb itself. In the first CI run with ten-period windows the two 10 Hz windows at slow read 0.161 and 0.078 mV, and the bench's own check that they agree failed.
+
+The second CI run of the tapped block stopped the bench at typical and slow after 30 minutes, with 500 points a period at 100 Hz and two recorded runs sharing the machine. The 100 Hz run now takes 250 points a period, the bench is listed first in the configuration, and its time-out is 60 minutes.

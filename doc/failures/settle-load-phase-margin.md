@@ -23,3 +23,6 @@ A return to the first-cut sizes, which met the row, was tried on the drawn core 
 With the extracted core the netlist without the load had 57.0 degrees at typical, and 53.5 and 56.7 degrees at slow and fast on the schematic.
 
 Fix: once the normal-mode benches had their operating-point aids (see `normal-mode-newton.md`), the six units went back in behind 118 kOhm of rhigh (w 0.5 um, l 40 um) and a 0.3/0.13 um switch, with a second such switch holding the units at vcm outside the settle state. The loop bench then reads 66.5, 71.7 and 73.0 degrees at slow, typical and fast with the extracted core, and the normal-mode margin stays at 86.6 degrees.
+
+Two more faults came with it. The first CI run of this load found no settle-state operating point in the loop bench at typical and in three of the trim bench's 24 runs at slow. The units' PLUS pins sat on the switched node, and the model's 55 mOhm series resistor left a node on it that only that resistor held. Turned round, with MINUS on the switched node, the trim bench converged at slow. With an NMOS switch alone, the load node floated whenever Newton pushed out up towards vdd, so the switch is now a transmission gate. The hold switch closes only after the load switch has opened (a NOR of settle and its buffer), so out never meets vcm through the two while S_m still holds xm on out.
+
