@@ -12,4 +12,4 @@ The feedback repairs above still failed at slow with these nodesets, so they wer
 
 At slow the feedback pseudo-resistor is 2.3 POhm, mostly the PSP model's fixed 1 fS between drain and source of each element, and every off switch adds as much again. Newton's steps on xp and xm then carry more rounding than its tolerance. With the taps of the new feedback block, the ac bench failed at slow even with all 316 nodes set from a solution found at reltol 1e-2, and with 100 TOhm helper resistors across both pseudo-resistors.
 
-Fix: the small-signal benches (ac, noise, cmrr, loop) put a 1e24 H inductor from xm to out and from xp to vcm (`benches/op_aids.inc`). At DC each is a short, so the operating point has xm at out and xp at vcm, where the pseudo-resistors carry no current. At 0.1 mHz each is 6e20 Ohm. The ac bench at fast read the same gain and band with and without them. A transient can't take such an inductor (its first step fails), so the transient benches (thd, supply, rectify_long) start in the settle state, whose operating point converges, and enter normal mode after 20 to 50 us, as the channel does after its search. Every normal-mode bench now converges at every corner, the loop bench included.
+Fix: the small-signal benches (ac, noise, cmrr, loop) put a 1e24 H inductor from xm to out and from xp to vcm (`benches/op_aids.inc`). At DC each is a short, so the operating point has xm at out and xp at vcm, where the pseudo-resistors carry no current. At 0.1 mHz each is 6e20 Ohm. In a probe at fast, where the operating point also converges without them, the ac bench read the same gain and band with and without them (f_low 0.2481 against 0.2481 Hz). A transient can't take such an inductor (its first step fails), so the transient benches (thd, supply, rectify_long) start in the settle state, whose operating point converges, and enter normal mode after 20 to 50 us, as the channel does after its search. Every normal-mode bench now converges at every corner, the loop bench included.
