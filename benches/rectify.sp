@@ -1,8 +1,10 @@
 orpecgamp rectify: DC currents that the output swing rectifies on the teraohm nodes
 .include circuits/feedback.spice
 
-* Teraohm nodes need gmin well below the default, and abstol near the OSDI current noise.
-.options gmin=1e-15 reltol=1e-4 abstol=1e-16 vntol=1e-9
+* Teraohm nodes need gmin well below the default. An abstol of 1e-16 made Newton stall on
+* every step once the tap follower was in, and the run took a thousand times longer; with
+* 1e-15 the averaged currents agree with it to 1e-20 A.
+.options gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-9
 .param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=4
 
 vdd vdd 0 {vdd}

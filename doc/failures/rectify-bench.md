@@ -13,3 +13,9 @@ At slow the rectified current is near 1e-19 A while the capacitive currents of t
 Fix: each run goes on past its last window, the step is 500 points a period at 10 Hz and 250 at 100 Hz, the 10 Hz windows last 15 periods and the 100 Hz windows 40, and the cancelling copy of Cf is driven from fb itself. In the first CI run with ten-period windows the two 10 Hz windows at slow read 0.161 and 0.078 mV, and the bench's own check that they agree failed.
 
 The second CI run of the tapped block stopped the bench at typical and slow after 30 minutes, with 500 points a period at 100 Hz and two recorded runs sharing the machine. The 100 Hz run now takes 250 points a period, the bench is listed first in the configuration, and its time-out is 60 minutes.
+
+## Run time with the tap follower
+
+The third CI run stopped the bench again, after 60 minutes in the 100 Hz half at typical and slow. The deck's abstol of 1e-16 was the cause. Once the follower drove the taps, Newton took about 50 iterations a step and cut the step to 1e-10 s over most of each period, and 1.75 ms of the 100 Hz run took 670 s. With abstol at 1e-15 the same stretch takes under a second.
+
+Fix: abstol is 1e-15. The whole bench then took 2 to 4 minutes a corner, and its averaged currents agreed with the 1e-16 run of the third CI run to 0.01 % at fast and to 3e-20 A at typical and slow, which is 0.015 mV at slow or less. It read 0.071 / 0.309 / 0.324 mV at typical / slow / fast (`signoff sim` of the bench alone, one corner a run).
