@@ -29,7 +29,7 @@ The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (
 | f_low (`ac`) | at most 1 Hz | 0.0047 | 0.0003 | 0.25 | extracted core | met |
 | f_high (`ac`) | at least 1 kHz | 21.8 kHz | 22.7 kHz | 19.4 kHz | extracted core | met |
 | input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 3.53 | 3.39 | 3.93 | extracted core | met |
-| DC error after trim (`startup`, worst of 5 seeds and the nominal run) | at most 1.5 mV | 0.39 | 0.37 | 0.46 | extracted core | met |
+| DC error after trim (`startup`, worst of 5 seeds) | at most 1.5 mV | 0.24 | 0.21 | 0.31 | extracted core | met |
 | trim reach (`trim`, worst of 8 seeds) | at most 1.0 mV | 0.25 | 0.23 | 0.31 | extracted core | met |
 | THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.10 | 0.070 | 0.29 | extracted core | met |
 | supply current (`supply`) | at most 12 uA | 8.11 | | | extracted core | met |
@@ -42,7 +42,7 @@ The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (
 | latch decisions at +-1 mV (`latch_decide`) | no error | 0 | 0 | 0 | schematic latch | met |
 | pseudo-resistor over off-switch conductance (`feedback_pr`) | at least 10 at fast | | | 15.5 | schematic feedback block | met |
 | leakage error at the output, untrimmed (`feedback_pr`, worst of 8 seeds) | at most 0.2 mV at fast | | | 0.165 | schematic feedback block | met |
-| DC shift under a 2 mV pp tone (`rectify`) | at most 0.5 mV | 0.01 at 10 Hz | 0.08 at 10 Hz | 0.32 | schematic feedback block | met at fast; typical and slow timed out at 100 Hz |
+| DC shift under a 2 mV pp tone (`rectify`, worst of 10 Hz and 100 Hz) | at most 0.5 mV | 0.071 | 0.31 | 0.32 | schematic feedback block | met |
 | open-loop DC gain of the core (`core_gain`, `signoff/core.toml`) | at least 75 dB | 91.1 | 88.1 | 88.0 | extracted core | met |
 
 The figures come from the `.ci/run` of a clean clone of this tree (`signoff run` on both configurations), except the open-loop gain, which comes from `signoff run signoff/core.toml` in the same run. "Extracted core" means the channel bench ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. `circuits/channel.spice` keeps its estimated wire loads for the wiring outside the drawn core (xp and xm from the capacitor array to the pair, out and vcm).
@@ -59,7 +59,9 @@ The settle follower has its 60 degrees again. Six 2.4 pF units behind 118 kOhm l
 
 The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best passives, ff at 1.08 V and 70 C, ff with the worst passives) were run once with the extracted core, each bench without mismatch (`make crossings`, `doc/runs/crossings.txt`). Every row is met at every crossing. The worst figures there are 18.1 kHz of f_high, 4.06 uVrms of noise and 0.32 % THD at ss and 70 C, 0.25 Hz of f_low at ff and 70 C, 8.32 uA with ff and the worst passives, 85.5 degrees of normal-mode phase margin at ss, 1.32 V and 0 C, and 61.3 degrees for the settle follower at ss with the best passives. The gain stays between 39.93 and 39.98 dB.
 
-After the search, out sits 1.29 mV from vcm 1 ms into normal mode at fast and 1.16 mV after 100 ms (`startup`, no mismatch), against 0.46 mV in the settle state (-0.21 and 0.30 mV at typical and slow), because S_m, S_p and the settle load's switch leave some charge behind as they open. The rectify bench is now the long pole. In the last `.ci/run` every other bench had finished after about 15 minutes. The rectify runs at typical and slow then hit their 60-minute time-out in the 100 Hz half, so `signoff run signoff/orpecgamp.toml` failed there. Before that, with 500 points a period at 100 Hz, the same two runs hit the 30-minute time-out. An earlier netlist of this block met the row at fast and typical in CI (0.11 and 0.06 mV), and at slow in a bench run of its own (0.14 mV). The bench has to get cheaper before CI fits its 30 minutes again.
+After the search, out sits 1.29 mV from vcm 1 ms into normal mode at fast and 1.16 mV after 100 ms (`startup`, no mismatch), against 0.46 mV in the settle state (-0.21 and 0.30 mV at typical and slow), because S_m, S_p and the settle load's switch leave some charge behind as they open.
+
+The whole `.ci/run` of a clean clone took 10 minutes (598 s), of which the channel's configuration took 8.5. The rectify bench had run past an hour at typical and slow, until its abstol went from 1e-16 to 1e-15 (`doc/failures/rectify-bench.md`). It now takes 2 to 4 minutes a corner.
 
 ## The drawn core
 
