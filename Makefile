@@ -11,6 +11,8 @@ include mk/layout.mk
 include mk/rules.mk
 include mk/rectify.mk
 include mk/normal_dc.mk
+include mk/ecg.mk
+include mk/plots.mk
 
 # Whole-channel power-up at typical: chosen code, offset before and after trim, gain
 startup: build
