@@ -12,6 +12,9 @@ ecg-record:
 	python3 scripts/ecg_record.py
 
 # The model refreshes out on every input change, so its 10 us step costs no accuracy here.
+# The testbench holds each input level for 10 us (+substeps=100), which adds about 0.03 mV to
+# the peak error on the R upstroke. With +substeps=1000 the run took 133 s instead of 20 s and
+# the peak error fell from 0.115 to 0.083 mV.
 ecg:
 	mkdir -p $(ECG_WORK) doc/runs
 	iverilog -g2012 -Wall -Wno-timescale -o $(ECG_WORK)/ecg_tb.vvp \
@@ -21,7 +24,7 @@ ecg:
 	python3 scripts/ecg_record.py compare $(ECG_WORK)/ecg_wave.txt $(ECG_PARAMS) > $(ECG_WORK)/compare.txt
 	{ echo "ECG record through orpec_trim and orpec_model, from the real-number model"; \
 	  echo "command: make ecg ($(ECG_RUN))"; \
-	  echo "record: $(ECG_RECORD), parameters: $(ECG_PARAMS)"; \
+	  echo "files: $(ECG_RECORD), $(ECG_PARAMS)"; \
 	  echo "Icarus run time: $$(cat $(ECG_WORK)/seconds) s"; \
 	  echo "errors are out - vcm against the ideal band-passed record, after the first 2 s"; \
 	  cat $(ECG_WORK)/compare.txt; } | tee doc/runs/ecg.txt

@@ -7,7 +7,6 @@ module ecg_tb;
     // 32.768 kHz clock, reset released a quarter cycle before the first edge
     localparam real HALF = 15258.789;
     localparam real VCM = 0.38;
-    localparam int  SUBSTEPS = 100;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -60,11 +59,15 @@ module ecg_tb;
         int    wave;
         real   first_edge, run_edge, sample_ns, start;
         int    cycles;
+        int    substeps;
 
         if (!$value$plusargs("record=%s", record_path))
             $fatal(1, "ecg_tb: no +record=PATH");
         if (!$value$plusargs("wave=%s", wave_path))
             $fatal(1, "ecg_tb: no +wave=PATH");
+        substeps = 100;
+        if ($test$plusargs("substeps=") && !$value$plusargs("substeps=%d", substeps))
+            $fatal(1, "ecg_tb: +substeps needs a number");
         read_record(record_path);
         sample_ns = (record_time[1] - record_time[0]) * 1e9;
         apply(record_value[0]);
@@ -92,7 +95,7 @@ module ecg_tb;
         $fdisplay(wave, "# vcm %.6f", vcm);
         $fdisplay(wave, "# record_s vdiff_v out_v");
 
-        // Record, linear between samples in SUBSTEPS steps, one line a sample
+        // Record, linear between samples in substeps steps, one line a sample
         start = $realtime;
         for (int i = 0; i < record_time.size(); i++) begin
             apply(record_value[i]);
@@ -100,11 +103,11 @@ module ecg_tb;
             $fstrobe(wave, "%.6f %.9e %.9e", sample_s, vdiff, out);
             if (i + 1 == record_time.size())
                 break;
-            for (int k = 1; k < SUBSTEPS; k++) begin
-                #(sample_ns / SUBSTEPS);
-                apply(record_value[i] + (record_value[i + 1] - record_value[i]) * k / SUBSTEPS);
+            for (int k = 1; k < substeps; k++) begin
+                #(sample_ns / substeps);
+                apply(record_value[i] + (record_value[i + 1] - record_value[i]) * k / substeps);
             end
-            #(sample_ns / SUBSTEPS);
+            #(sample_ns / substeps);
         end
         #1;
         $fclose(wave);
