@@ -12,6 +12,8 @@ include mk/rules.mk
 include mk/rectify.mk
 include mk/normal_dc.mk
 include mk/flow.mk
+include mk/ecg.mk
+include mk/plots.mk
 
 # Whole-channel power-up at typical: chosen code, offset before and after trim, gain
 startup: build
