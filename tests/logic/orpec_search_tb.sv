@@ -48,7 +48,7 @@ module orpec_search_tb;
         int         best;
         int         run_edge;
         int         done_edge;
-        int         errors;
+        int         failures_before;
         bit         moved;
         bit         accepted;
         real        slack;
@@ -95,7 +95,7 @@ module orpec_search_tb;
                 neighbours += accepted;
             end
 
-        errors = failures;
+        failures_before = failures;
         if (run_edge == 0)
             report(name, "run never rose");
         else if (run_edge - 1 != 20)
@@ -108,7 +108,7 @@ module orpec_search_tb;
                                    best, 1.0e3 * offsets[best]));
         if (moved)
             report(name, "code moved after run rose");
-        if (failures != errors)
+        if (failures != failures_before)
             failed_cases++;
     endtask
 
@@ -136,7 +136,7 @@ module orpec_search_tb;
             $fatal(1, "the parameter file's offset does not fall with the code");
 
         // The latch decides sign(out - vcm - latch_offset) after 2.5 cycles of integration
-        // from edge 2 to the strobe, so it misjudges the offset by up to this much.
+        // from edge 2 to the strobe, so its offset moves every decision by this much at the input.
         resolution = magnitude(model.latch_offset / (model.rate * 2.5 * PERIOD * 1.0e-9));
 
         // Each code in turn the one at zero offset

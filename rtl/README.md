@@ -96,7 +96,7 @@ The parameters are read at time 0 from the text file named by `+model_params=PAT
 
 The search includes reset, where every control is low and out integrates freely. xp and xm are held at vcm during the search, so the inputs do not enter it. Both filters start from rest as normal mode begins (y = 0 with the inputs as they are), because S_p and S_m preset the capacitors. On each rising edge of strobe cmp takes the value of out - vcm - latch_offset > 0 and holds it until the next strobe, and it is 0 from time 0.
 
-Every input is taken as constant between its events, and the ramp and both filters are solved exactly over each interval, so the model also updates at every input event and every strobe. The internal step (100 ns, `+model_step_ns=N` to change it) only sets how often out is refreshed between events. A step of a few microseconds therefore costs no accuracy on a long record. At the default step, 0.1 s of simulated time takes about 9 s of CPU in `make model-test`.
+The model updates at every input event and every strobe, and on an internal step (100 ns, `+model_step_ns=N` to change it) in between. Every input is taken as constant between its events, and the ramp and both filters are solved exactly over each interval, so the step only sets how often out is refreshed and a step of a few microseconds costs no accuracy on a long record. At the default step, 0.1 s of simulated time takes about 9 s of CPU in `make model-test`.
 
 `tests/model/typical.params` holds test values near the typical results of the ac and trim benches (gain 100, f_low 0.0047 Hz, f_high 21.8 kHz, 0.8 mV a code through zero just above code 16) with a plausible rate of 3e5 1/s and a 5 mV latch offset. They are not extracted from transistor runs. `make model-test` runs `tests/model/orpec_model_tb.sv` on the round values of `tests/cases/model_known.params` at the default step and at 5 us.
 
@@ -121,7 +121,7 @@ The self-checking bench (`tests/logic/orpec_search_tb.sv`) writes an offset tabl
 - the code moves after run rises;
 - the final code is neither the code nearest zero offset nor an accepted neighbour of it.
 
-The search cannot always tell the best code from its neighbour. The latch decides after the output has integrated for T = 2.5 cycles (edge 2 to the strobe), so it misjudges the offset by up to its resolution r = latch_offset / (rate * T), which is 5 mV / (3e5 1/s * 76.3 us) = 0.218 mV with the test values. The decision point also sits search_shift from each code, not half that code's own step s. A neighbour j of the best code b is therefore accepted when |vos(j)| - |vos(b)| is at most 2r + |s - 2 search_shift|, with s = |vos(j) - vos(b)|. With a uniform 0.8 mV step that band is 0.44 mV, less than the step, so each of the 32 codes must be found exactly. In the run at seed 1, 266 of the 1000 random cases end on an accepted neighbour.
+The search cannot always tell the best code from its neighbour. The latch decides after the output has integrated for T = 2.5 cycles (edge 2 to the strobe), so its offset moves every decision by r = latch_offset / (rate * T) at the input, the search's resolution, which is 5 mV / (3e5 1/s * 76.3 us) = 0.218 mV with the test values. The decision point also sits search_shift from each code, not half that code's own step s. A neighbour j of the best code b is therefore accepted when |vos(j)| - |vos(b)| is at most 2r + |s - 2 search_shift|, with s = |vos(j) - vos(b)|. With a uniform 0.8 mV step that band is 0.44 mV, less than the step, so each of the 32 codes must be found exactly. In the run at seed 1, 266 of the 1000 random cases end on an accepted neighbour.
 
 The reset test (`tests/logic/orpec_reset_tb.sv`) leaves rst_n unknown until it is asserted 1 ns after power-up, and asserts it again at the points below. From the first assertion on it samples every output at every change, 1 ps after every clock edge and at both ends of every reset, and counts the outputs that are ever x or z. Each reset is held for two cycles and released a quarter period before a rising edge, except the short pulse.
 
