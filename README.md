@@ -51,7 +51,7 @@ The search centres its residual. One extra DAC unit goes to the left load while 
 
 The small-signal benches (ac, noise, cmrr, loop) take their operating point with a 1e24 H inductor from xm to out and from xp to vcm (`benches/op_aids.inc`). At DC these put xm at out and xp at vcm, where the pseudo-resistors carry no current, and at 0.1 mHz each is over a hundred thousand times the pseudo-resistor. Without them Newton does not converge on the teraohm nodes at slow (`doc/failures/normal-mode-newton.md`). In a probe at fast, where the operating point also converges without them, the ac bench read the same gain and band with and without them. The transient benches (thd, supply) start in the settle state and enter normal mode after 20 to 50 us, as the channel does after its search.
 
-The rectify bench (design review R12 and R17) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. It meets the 0.5 mV at every corner. The closed channel at fast does not agree with it. Under a continuous 2 mV peak-to-peak 100 Hz tone it settles 0.69 mV from the level of a run without the tone (`make rectify-long`, `doc/runs/rectify_long.txt`, 4.78 mV with the earlier feedback block), and 0.58 mV with a 100 us step. That run takes 20 minutes of CPU, twice its budget. In a probe with ideal taps in place of the follower, at the 100 us step, it read 0.24 mV, so the follower's share is larger in the closed loop than in the bench. The reason is not found, and the closed channel's figure stands in `signoff/pending`.
+The rectify bench (design review R12 and R17) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. It meets the 0.5 mV at every corner. The closed channel at fast does not agree with it. Under a continuous 2 mV peak-to-peak 100 Hz tone it settles 0.69 mV from the level of a run without the tone (`make rectify-long`, `doc/runs/rectify_long.txt`, 4.78 mV with the earlier feedback block), and 0.58 mV with a 100 us step and 0.88 mV with a 25 us step (`signoff sim` of the bench with the step changed, fast), so the figure grows as the step shrinks and has not converged. That run takes 20 minutes of CPU, twice its budget. In a probe with ideal taps in place of the follower, at the 100 us step, it read 0.24 mV, so the follower's share is larger in the closed loop than in the bench. The reason is not found, and the closed channel's figure stands in `signoff/pending`.
 
 In normal mode at slow the pseudo-resistors reach 2.3 POhm, and attoamperes at xp and xm set the output's DC. `make normal-dc` finds the operating point without the aids by one linear step from the aided one: at code 16 without mismatch out sits 0.01, -2.04 and -0.51 mV from vcm at typical, slow and fast, against -0.39, -0.38 and -0.44 mV in the settle state (`doc/runs/normal_dc.txt`). No row judges that point yet, and it stands in `signoff/pending` (design review R21).
 
@@ -62,6 +62,16 @@ The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best 
 After the search, out sits 1.29 mV from vcm 1 ms into normal mode at fast and 1.16 mV after 100 ms (`startup`, no mismatch), against 0.46 mV in the settle state (-0.21 and 0.30 mV at typical and slow), because S_m, S_p and the settle load's switch leave some charge behind as they open.
 
 The whole `.ci/run` of a clean clone took 10 minutes (598 s), of which the channel's configuration took 8.5. The rectify bench had run past an hour at typical and slow, until its abstol went from 1e-16 to 1e-15 (`doc/failures/rectify-bench.md`). It now takes 2 to 4 minutes a corner.
+
+## Model, search logic and flow
+
+`orpec_model` (`rtl/orpec_model.sv`) is the channel's real-number model for the chip's simulations, and `rtl/README.md` gives its ports, parameters and behaviour. The model bench (`benches/model.py`, row `model_agreement`) runs the channel's own search with the logic in d_cosim, a settle-state sweep of the 32 codes with a latch strobe at each code, and open-loop ramps near the code where the offset changes sign, in one ngspice session on one netlist, so the search and the parameters see one mismatch draw. It extracts the offset table, the ramp's rate, the search shift, the latch offset (less the hold switch's kick) and the saturation levels, runs the model's own search in Icarus on them, and prints the difference of the two output errors after trim, both read from the settle-state table. Gain, f_low and f_high are typed into the bench from the ac bench's figures of the CI run above, because they do not bear on the search. At each of the three corners and three seeds (`signoff sim signoff/orpecgamp.toml model --corner C`), the model's search ended on the channel's own code, 16 in six runs and 15 in three, so `agreement_mv` read 0 in all nine. The extracted rate was 12.9 to 16.4 per us, the search shift 0.34 to 0.41 mV and the latch offset less the kick 0.4 to 9.3 mV. One run takes about 4 minutes of one core (220 to 236 s), so the bench costs about 35 core-minutes in CI, and its time-out is 20 minutes a run.
+
+The logic bench (`logic`, `make logic-bench`) runs `orpec_trim` around the model in Icarus: each of the 32 codes placed at zero offset, then 1000 cases of seeded random offset and DAC non-linearity. Each case must end on the code nearest zero offset, or on a neighbour that lies within twice the latch's resolution plus the step's departure from two search shifts, and `run` must rise exactly 20 cycles after the first edge. It read 0 failures in 1032 cases in 2 s. The reset test asserts rst_n at power-up and at 9 points during and after the search, including around a strobe, and counts every output that is ever unknown after the first reset. It read 0. `tests/scripts/test_logic_bench.py` runs the bench on broken copies and checks that each break is counted.
+
+The search logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`), with both library corners in one run, the 5% derate and every port constrained against the clock, the strobe against its falling edge. The detailed router ends with 0 violations, and the worst slack is 0.455 ns at the slow corner and 0.186 ns at the fast one, both on register-to-register hold paths. The whole flow takes about a minute on one core (`flow/README.md`).
+
+Three planted faults are caught by the sign-off's fault check: one unit of the DAC's bit 3 wired to bit 4 (`tests/faults/dac_bit3_unit_on_bit4.patch`, in the layout and the schematic), which leaves 1.19 mV of offset at the best code at typical against the 1.0 mV of `trim_reach`, the decision registered on the strobe's own edge (`decision_on_strobe_edge.patch`, 892 of the logic bench's 1032 cases fail), and half the input capacitor units (`input_array_half_units.patch`, caught by `function_typical`). The drawn core's own fault, the drains of the input quad's lower row swapped between trim_l and trim_r, is caught by LVS in `signoff/core.toml`.
 
 ## The drawn core
 
@@ -81,7 +91,7 @@ The core measures 43170 um2 (budget 0.06 mm2), passes the kit's DRC deck with no
 
 ## Using it
 
-The project needs these tools, all present on the chip machine image: ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog, Magic, KLayout with the klayout Python module in `$PYTHON_EXE`, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
+The project needs these tools, all present on the chip machine image: ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog 13, Magic, KLayout with the klayout Python module in `$PYTHON_EXE`, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -94,6 +104,11 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 | `make rectify-long` | recorded run for design review R12, the DC shift of the closed channel at fast under a 2 mV tone, against a run without it, in `doc/runs/rectify_long.txt` |
 | `make normal-dc` | recorded run for design review R21, the output DC in normal mode against the settle state in `doc/runs/normal_dc.txt` |
 | `make crossings` | each bench once at the crossings of the ranges (`benches/crossings.toml`), result in `doc/runs/crossings.txt` |
+| `make logic-test` | the search's tests in Icarus and ngspice: the state-table testbench, the d_cosim smoke test, the model's known answers and the self-checking bench with its reset test |
+| `make logic-bench` | the self-checking bench of the search around the model and the reset test, as the `logic` bench runs them |
+| `make flow` | the search logic through the kit's stock OpenROAD flow into `build/flow`, printing its routing violations and the worst slack at each library corner |
+| `make ecg` | the ten-second ECG-like record through the model after its search, result in `doc/runs/ecg.txt` |
+| `make plots` | the datasheet's curves into `doc/plots/`, from plot decks of their own and the model's ECG run |
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make rules` | the project's own measure of LU.b and the wide-metal spacing on that GDS |
 
@@ -103,12 +118,18 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 |---|---|
 | `circuits/` | one block a file: `bias`, `ota`, `trimdac`, `core`, `feedback` (generated by `circuits/gen_feedback.py`), `latch`, `channel` |
 | `layout/` | the Magic script that draws the core, its picture script and the project's rule script |
-| `rtl/` | the search `orpec_trim.sv` and its d_cosim top |
+| `rtl/` | the search `orpec_trim.sv`, its d_cosim top and the channel's real-number model `orpec_model.sv` |
+| `flow/` | the search logic's run through the stock OpenROAD flow, its constraints and report reader |
 | `benches/` | plain ngspice decks, named as the rows name them |
 | `signoff/` | the channel's configuration with the locked limits, the core's configuration and the pending list |
 | `tests/` | logic testbenches, script tests, planted faults and test inputs |
-| `doc/` | design review, design failures and recorded runs |
+| `doc/` | the datasheet, its plots, the design review, design failures and recorded runs |
 
-## Not built yet, and not met
+## Open items
 
-The real-number model and its agreement bench, the logic's self-checking bench around the model, its Icarus reset test and its stock OpenROAD flow, and the two planted faults that come with them are not built. Every binding row with a bench is met. Two findings stand in `signoff/pending` under the project's own keys: the closed channel's DC shift under a tone at fast (`rectify_long`, 0.69 mV against the rectify bench's figure), and the normal-mode DC point at slow, which the settle-state DC error leaves out (`normal_mode_dc`, -2.04 mV at code 16). The notes in `doc/failures/` record what was tried.
+Every row of the specification is built and has a bench, and every binding row is met at every corner and seed that it names, so `signoff/pending` lists no row of the specification. Two findings stand in `signoff/pending` under the project's own keys, and no row judges them yet:
+
+- `rectify_long`: the closed channel at fast under a continuous 2 mV peak-to-peak 100 Hz tone settles 0.58 to 0.88 mV from a run without the tone, depending on the transient's step (100, 50 and 25 us), against the 0.32 mV of the rectify bench on the feedback block alone. The figure grows as the step shrinks, so it has not converged, and the mechanism that the bench leaves out is not found.
+- `normal_mode_dc`: in normal mode at slow the pseudo-resistors reach 2.3 POhm, and out sits -2.04 mV from vcm at code 16 without mismatch, against -0.38 mV in the settle state, where the DC error row reads it (`make normal-dc`).
+
+The kit's KLayout deck misses some wide-metal spacing errors (`kit_deck_wide_metal`, a 'tool:' row), and the project's own rule script stands in for it. The notes in `doc/failures/` record what was tried.

@@ -34,7 +34,7 @@ Rising edges are counted from reset release, so edge 1 is the first rising edge 
 
 The strobe is high in the low half of the cycles that start at edges 4, 8, 12, 16 and 20. The code is therefore final 20 cycles after edge 1, and nothing changes after edge 22 until the next reset. For example, with cmp at the five strobes equal to 1, 0, 1, 0, 1 the code steps through 10000, 11000, 10100, 10110 and 10101, and ends at 10101.
 
-Note that `strobe` is the AND of a flop and the inverted clock. That flop only changes while clk is high, so the gate cannot glitch, but the strobe is the one output with a combinational path from clk.
+Note that `strobe` is the AND of a flop and the inverted clock. That flop only changes while clk is high, so the gate does not glitch as long as clk reaches the gate before the flop's new value does. In the routed block of the stock flow (`make flow`) that margin is about 0.43 ns at slow and 0.18 ns at fast, read from the extracted layout. OpenSTA adds no clock-gating check on that cell, so no figure of the flow times it. The strobe is the one output with a combinational path from clk.
 
 ## Co-simulation
 
