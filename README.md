@@ -71,7 +71,7 @@ The logic bench (`logic`, `make logic-bench`) runs `orpec_trim` around the model
 
 The search logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, bench `flow`), with both library corners in one run, the 5% derate and every port constrained against the clock, the strobe against its falling edge. The detailed router ends with 0 violations, and the worst slack is 0.455 ns at the slow corner and 0.186 ns at the fast one, both on register-to-register hold paths. The whole flow takes about a minute on one core (`flow/README.md`).
 
-Three planted faults are caught by the sign-off's fault check: one unit of the DAC's bit 3 wired to bit 4 (`tests/faults/dac_bit3_unit_on_bit4.patch`, in the layout and the schematic), which leaves 1.19 mV of offset at the best code at typical against the 1.0 mV of `trim_reach`, the decision registered on the strobe's own edge (`decision_on_strobe_edge.patch`, 892 of the logic bench's 1032 cases fail), and half the input capacitor units (`input_array_half_units.patch`, caught by `function_typical`). The drawn core's own fault, the drains of the input quad's lower row swapped between trim_l and trim_r, is caught by LVS in `signoff/core.toml`.
+Three planted faults are caught by the sign-off's fault check: one unit of the DAC's bit 3 wired to bit 4 (`tests/faults/dac_bit3_unit_on_bit4.patch`, in the layout and the schematic), which leaves up to 1.03 mV of offset at the best code at typical and 1.21 mV at fast (2 and 6 of 8 seeds above the 1.0 mV of `trim_reach`), the decision registered on the strobe's own edge (`decision_on_strobe_edge.patch`, 892 of the logic bench's 1032 cases fail), and half the input capacitor units (`input_array_half_units.patch`, caught by `function_typical`). The drawn core's own fault, the drains of the input quad's lower row swapped between trim_l and trim_r, is caught by LVS in `signoff/core.toml`.
 
 ## The drawn core
 

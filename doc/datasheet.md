@@ -19,7 +19,7 @@ A real-number SystemVerilog model of the channel, `rtl/orpec_model.sv`, comes wi
                                                           strobe <-- orpec_trim
 ```
 
-Cin is 20 pF and Cf 200 fF on each side, so the gain is Cin/Cf. The pseudo-resistors (PR) are four thick-oxide PMOS elements in series, each with its gate and well on its own tap of a follower-driven string, and they set the high-pass corner with Cf. The switches S_p and S_m hold xp and xm at vcm through the search and preset them at its end.
+Cin is 20 pF and Cf 200 fF on each side, so the gain is Cin/Cf. The pseudo-resistors (PR) are four thick-oxide PMOS elements in series, and they set the high-pass corner with Cf. On the feedback side each element has its gate and well on its own tap of a string that a follower of fb drives, so the output swing leaves their conduction odd, and on the xp side they sit on vcm. The switches S_p and S_m hold xp and xm at vcm through the search and preset them at its end.
 
 ## Pins
 
