@@ -19,7 +19,8 @@ VCM = 0.38
 
 CODES = 32
 
-# normal-mode figures that do not bear on the search, from the ac bench on the extracted core
+# normal-mode figures, which do not bear on the search, typed in from the ac bench on the
+# extracted core in the clean-clone CI run of this tree
 NORMAL_MODE = {
     "typical": {"gain": 99.65, "f_low": 0.0047, "f_high": 21.8e3},
     "slow": {"gain": 99.54, "f_low": 0.0003, "f_high": 22.7e3},
@@ -43,14 +44,20 @@ def number(text, what):
     return value
 
 
-def read_log(text):
-    """The channel's code, the settle-state sweep and the open-loop runs from ngspice's log."""
-    found = re.findall(r"^channel_code\s*=\s*(\S+)", text, re.MULTILINE)
+def read_code(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
     if len(found) != 1:
-        raise BenchError(f"expected one channel_code, found {len(found)}")
-    channel_code = number(found[0], "channel_code")
-    if channel_code != int(channel_code) or not 0 <= channel_code < CODES:
-        raise BenchError(f"channel_code {found[0]} is not a code")
+        raise BenchError(f"expected one {name}, found {len(found)}")
+    code = number(found[0], name)
+    if code != int(code) or not 0 <= code < CODES:
+        raise BenchError(f"{name} {found[0]} is not a code")
+    return int(code)
+
+
+def read_log(text):
+    """The channel's code, the settle-state sweep, the latch's decisions and the open-loop runs
+    from ngspice's log."""
+    channel_code = read_code(text, "channel_code")
 
     sweep = {}
     for match in re.finditer(r"^settle (\S+) (\S+)\s*$", text, re.MULTILINE):
@@ -72,7 +79,7 @@ def read_log(text):
         open_loop[code] = tuple(number(word, f"open-loop level at code {code}") for word in match.groups()[1:])
     if not {0, CODES - 1} <= set(open_loop) or len(open_loop) < 4:
         raise BenchError(f"open-loop runs at codes {sorted(open_loop)}; both ends and two more are needed")
-    return int(channel_code), sweep, latch, open_loop
+    return channel_code, sweep, latch, open_loop
 
 
 def fit_line(points):
@@ -141,13 +148,7 @@ def write_parameters(path, values):
 
 
 def read_model(text):
-    found = re.findall(r"^model_code\s*=\s*(\S+)", text, re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"the model's search printed {len(found)} codes")
-    code = number(found[0], "model_code")
-    if code != int(code) or not 0 <= code < CODES:
-        raise BenchError(f"model_code {found[0]} is not a code")
-    return int(code)
+    return read_code(text, "model_code")
 
 
 def agreement_mv(vos, channel_code, model_code):
