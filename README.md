@@ -51,7 +51,7 @@ The search centres its residual. One extra DAC unit goes to the left load while 
 
 The small-signal benches (ac, noise, cmrr, loop) take their operating point with a 1e24 H inductor from xm to out and from xp to vcm (`benches/op_aids.inc`). At DC these put xm at out and xp at vcm, where the pseudo-resistors carry no current, and at 0.1 mHz each is over a hundred thousand times the pseudo-resistor. Without them Newton does not converge on the teraohm nodes at slow (`doc/failures/normal-mode-newton.md`). In a probe at fast, where the operating point also converges without them, the ac bench read the same gain and band with and without them. The transient benches (thd, supply) start in the settle state and enter normal mode after 20 to 50 us, as the channel does after its search.
 
-The rectify bench (design review R12 and R17) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. It meets the 0.5 mV at every corner. The closed channel at fast does not agree with it. Under a continuous 2 mV peak-to-peak 100 Hz tone it settles 0.69 mV from the level of a run without the tone (`make rectify-long`, `doc/runs/rectify_long.txt`, 4.78 mV with the earlier feedback block), and 0.58 mV with a 100 us step and 0.88 mV with a 25 us step (`signoff sim` of the bench with the step changed, fast), so the figure grows as the step shrinks and has not converged. That run takes 20 minutes of CPU, twice its budget. In a probe with ideal taps in place of the follower, at the 100 us step, it read 0.24 mV, so the follower's share is larger in the closed loop than in the bench. The reason is not found, and the closed channel's figure stands in `signoff/pending`.
+The rectify bench (design review R12 and R17) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. It meets the 0.5 mV at every corner. The closed channel at fast does not agree with it. Under a continuous 2 mV peak-to-peak 100 Hz tone it settles 0.69 mV from the level of a run without the tone (`make rectify-long`, `doc/runs/rectify_long.txt`, 4.78 mV with the earlier feedback block), and 0.58, 0.88 and 0.92 mV with steps of 100, 25 and 12.5 us (`signoff sim` of the bench with the step changed, fast), so it settles near 0.9 mV. That run takes 20 minutes of CPU, twice its budget. In a probe with ideal taps in place of the follower, at the 100 us step, it read 0.24 mV, so the follower's share is larger in the closed loop than in the bench. The reason is not found, and the closed channel's figure stands in `signoff/pending`.
 
 In normal mode at slow the pseudo-resistors reach 2.3 POhm, and attoamperes at xp and xm set the output's DC. `make normal-dc` finds the operating point without the aids by one linear step from the aided one: at code 16 without mismatch out sits 0.01, -2.04 and -0.51 mV from vcm at typical, slow and fast, against -0.39, -0.38 and -0.44 mV in the settle state (`doc/runs/normal_dc.txt`). No row judges that point yet, and it stands in `signoff/pending` (design review R21).
 
@@ -61,7 +61,7 @@ The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best 
 
 After the search, out sits 1.29 mV from vcm 1 ms into normal mode at fast and 1.16 mV after 100 ms (`startup`, no mismatch), against 0.46 mV in the settle state (-0.21 and 0.30 mV at typical and slow), because S_m, S_p and the settle load's switch leave some charge behind as they open.
 
-The whole `.ci/run` of a clean clone took 10 minutes (598 s), of which the channel's configuration took 8.5. The rectify bench had run past an hour at typical and slow, until its abstol went from 1e-16 to 1e-15 (`doc/failures/rectify-bench.md`). It now takes 2 to 4 minutes a corner.
+The whole `.ci/run` of a clean clone took 18 minutes (1080 s), of which the channel's rows took 11.5 and its three planted faults 5.7, and both configurations ended in SIGNOFF PASS. The rectify bench had run past an hour at typical and slow, until its abstol went from 1e-16 to 1e-15 (`doc/failures/rectify-bench.md`). It now takes 2 to 4 minutes a corner.
 
 ## Model, search logic and flow
 
@@ -129,7 +129,7 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 
 Every row of the specification is built and has a bench, and every binding row is met at every corner and seed that it names, so `signoff/pending` lists no row of the specification. Two findings stand in `signoff/pending` under the project's own keys, and no row judges them yet:
 
-- `rectify_long`: the closed channel at fast under a continuous 2 mV peak-to-peak 100 Hz tone settles 0.58 to 0.88 mV from a run without the tone, depending on the transient's step (100, 50 and 25 us), against the 0.32 mV of the rectify bench on the feedback block alone. The figure grows as the step shrinks, so it has not converged, and the mechanism that the bench leaves out is not found.
+- `rectify_long`: the closed channel at fast under a continuous 2 mV peak-to-peak 100 Hz tone settles 0.92 mV from a run without the tone with a 12.5 us step, and the last halving of the step moved it by 0.05 mV (`doc/failures/rectified-shift.md`). That is above the 0.5 mV of `rectified_shift`, which the rectify bench meets on the feedback block alone with 0.32 mV at fast. The closed channel therefore has a mechanism of about 0.6 mV that the bench leaves out, and it is not found. Until it is, the channel is not ready for release.
 - `normal_mode_dc`: in normal mode at slow the pseudo-resistors reach 2.3 POhm, and out sits -2.04 mV from vcm at code 16 without mismatch, against -0.38 mV in the settle state, where the DC error row reads it (`make normal-dc`).
 
 The kit's KLayout deck misses some wide-metal spacing errors (`kit_deck_wide_metal`, a 'tool:' row), and the project's own rule script stands in for it. The notes in `doc/failures/` record what was tried.

@@ -2,7 +2,7 @@
 
 orpecgamp amplifies one ECG lead by 100 (40 dB) from two electrodes into a 2 pF load, with a band from below 1 Hz to about 20 kHz and 3.5 uVrms of input noise from 1 Hz to 500 Hz. A capacitive-feedback amplifier is built around Krummenacher's single-stage cascode OTA, and the OTA's offset is trimmed at every power-up. The search logic `orpec_trim` runs a 5-bit successive approximation in 20 cycles of a 32.768 kHz clock, using the OTA open loop as the preamplifier of a StrongARM latch, and then hands the channel over to normal mode already at its DC point. The channel draws 8.1 uA from 1.2 V at typical, and its drawn core (OTA and trim DAC) measures 43170 um2.
 
-A real-number SystemVerilog model of the channel, `rtl/orpec_model.sv`, comes with it for the chip's own simulations. Its parameters are extracted from the transistors at each corner, and its search ends on the same output error as the transistor channel's.
+A real-number SystemVerilog model of the channel, `rtl/orpec_model.sv`, comes with it for the chip's own simulations. Its search parameters are extracted from the transistors at each corner and seed, and in the nine runs of its bench (three corners, three seeds) its search ended on the transistor channel's own code.
 
 ## Block diagram
 
@@ -58,7 +58,7 @@ The slow corner is ss, 1.08 V, 0 C with the worst passives, and the fast corner 
 
 ## Results
 
-Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch, or the median of its seeds. "Extracted core" means the channel ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. Unless the row says otherwise, the figures come from `signoff run signoff/orpecgamp.toml` in the `.ci/run` of a clean clone of this tree (CI run of 2026-12-25, 10 minutes).
+Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch, or the median of its seeds. "Extracted core" means the channel ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. Unless the row says otherwise, the figures come from `signoff run signoff/orpecgamp.toml` in the `.ci/run` of a clean clone of this tree (18 minutes, both configurations SIGNOFF PASS).
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The OTA was planned around thin-oxide devices. At 1.2 V and with teraohm input n
 
 **Output DC.** The DC error in the table is read in the settle state, where out - vcm is the OTA's residual offset. In normal mode the pseudo-resistors, not the follower, set the DC, and at slow they reach 2.3 POhm, so attoamperes into xp and xm move it. Without mismatch at code 16 out sits 0.01, -2.04 and -0.51 mV from vcm at typical, slow and fast (`make normal-dc`, `doc/runs/normal_dc.txt`). A following stage must take a few mV of DC at out.
 
-**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`). A continuous tone moves the output's DC by at most 0.32 mV in the feedback block's own bench. The closed channel at fast under a 2 mV 100 Hz tone settles 0.58 to 0.88 mV away, depending on the transient's step, and that figure has not converged (`doc/runs/rectify_long.txt`).
+**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`). A continuous tone moves the output's DC by at most 0.32 mV in the feedback block's own bench. The closed channel at fast under a 2 mV 100 Hz tone settles about 0.9 mV away (0.92 mV with a 12.5 us step), above the 0.5 mV that the specification allows, and the mechanism is not found yet (`doc/failures/rectified-shift.md`).
 
 ## The model
 

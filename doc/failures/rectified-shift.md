@@ -25,3 +25,16 @@ S_m alone from xm to fb with its body on vcm, the taps below in place, read 0.14
 - S_m is the inner half of a T. In normal mode the middle node is held at vcm, so S_m holds no voltage while out swings. On entering normal mode S_m opens first, while the outer half still holds the middle node on fb, so S_m's charge splits as S_p's does. The outer half then opens and the middle node goes to vcm, break before make.
 
 The rectify bench reads 0.11 mV at fast and 0.11 mV at typical with this netlist.
+
+## The closed channel at fast
+
+The closed channel at fast, code 16, without mismatch, under a continuous 2 mV peak-to-peak 100 Hz tone, was compared with the same run without the tone (`benches/rectify_long.sp`). Its figure moved with the transient's step, so the step was halved three times (`signoff sim` of that bench with the step changed, fast, one run each):
+
+| step | shift at 3.5 s |
+|---|---|
+| 100 us | -0.58 mV |
+| 50 us | -0.69 mV (`make rectify-long`, `doc/runs/rectify_long.txt`) |
+| 25 us | -0.88 mV |
+| 12.5 us | -0.92 mV |
+
+The last halving moved it by 0.05 mV, so the closed channel settles about 0.9 mV from its level without the tone, against the rectify bench's 0.32 mV at fast and the 0.5 mV of rectified_shift. In the 12.5 us pair each run moved by at most 0.03 mV over its last second, so the figure is a steady shift and not a difference in settling. The rectify bench drives out ideally and holds xp and xm, and the closed channel therefore has a mechanism of about 0.6 mV that the bench leaves out. It is not found yet. Still open.
