@@ -125,7 +125,7 @@ The OTA was planned around thin-oxide devices. At 1.2 V and with teraohm input n
 
 **Output DC.** The DC error in the table is read in the settle state, where out - vcm is the OTA's residual offset. In normal mode the pseudo-resistors, not the follower, set the DC, and at slow they reach 2.3 POhm, so attoamperes into xp and xm move it. Without mismatch at code 16 out sits 0.01, -2.04 and -0.51 mV from vcm at typical, slow and fast (`make normal-dc`, `doc/runs/normal_dc.txt`). A following stage must take a few mV of DC at out.
 
-**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`). A continuous tone moves the output's DC by at most 0.32 mV in the feedback block's own bench. The closed channel at fast under a 2 mV 100 Hz tone settles about 0.9 mV away (0.92 mV with a 12.5 us step), above the 0.5 mV that the specification allows, and the mechanism is not found yet (`doc/failures/rectified-shift.md`).
+**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`). A continuous tone moves the output's DC by at most 0.32 mV in the feedback block's own bench. The closed channel at fast under a 2 mV 100 Hz tone settles about 0.9 mV away (0.92 mV with a 12.5 us step), above the 0.5 mV that the specification allows. Most of it comes from the channel's own DC residual, which the tap string of the feedback pseudo-resistor does not follow (`doc/failures/rectified-shift.md`).
 
 ## The model
 

@@ -37,4 +37,16 @@ The closed channel at fast, code 16, without mismatch, under a continuous 2 mV p
 | 25 us | -0.88 mV |
 | 12.5 us | -0.92 mV |
 
-The last halving moved it by 0.05 mV, so the closed channel settles about 0.9 mV from its level without the tone, against the rectify bench's 0.32 mV at fast and the 0.5 mV of rectified_shift. In the 12.5 us pair each run moved by at most 0.03 mV over its last second, so the figure is a steady shift and not a difference in settling. The rectify bench drives out ideally and holds xp and xm, and the closed channel therefore has a mechanism of about 0.6 mV that the bench leaves out. It is not found yet. Still open.
+The last halving moved it by 0.05 mV, so the closed channel settles about 0.9 mV from its level without the tone, against the rectify bench's 0.32 mV at fast and the 0.5 mV of rectified_shift. In the 12.5 us pair each run moved by at most 0.03 mV over its last second, so the figure is a steady shift and not a difference in settling. The rectify bench drives out ideally and holds xp and xm, and the closed channel therefore has a mechanism of about 0.6 mV that the bench leaves out.
+
+Its largest part is the channel's own DC residual. In normal mode xm and fb sit at vcm plus the OTA's residual offset, -0.44 mV at fast at code 16, while the bottom of the tap string sits on vcm. Every element's gate and well then sit below the middle of its channel, and its conduction is no longer odd in the swing. The rectify bench with xm and out's DC both moved by the residual read, at fast and 10 Hz / 100 Hz:
+
+| xm and out's DC against vcm | shift at 10 Hz | shift at 100 Hz |
+|---|---|---|
+| -0.44 mV | -0.48 mV | -0.45 mV |
+| 0 | -0.32 mV | -0.31 mV |
+| +0.44 mV | -0.17 mV | -0.16 mV |
+
+That is about 0.35 mV of shift for each mV of DC residual. In the closed channel the shift itself moves the DC further the same way, so the two feed each other, and solving for that gives about -0.7 mV of the -0.92 mV. The rest is not accounted for.
+
+Next step: the string's bottom must follow the DC of xm and fb and not vcm, for example through a second follower with a thick-oxide input on xm, since a thin-oxide gate on xm draws picoamperes. The rectify bench must then hold xm and out at the residual as well, at the worst residual that dc_error allows. Still open.
