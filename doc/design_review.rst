@@ -193,3 +193,17 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - Recorded run ``make normal-dc`` (``doc/runs/normal_dc.txt``), and ``normal_mode_dc`` in
        ``signoff/pending``.
 
+   * - R22
+     - The tap string of the feedback pseudo-resistor runs from the follower of fb to vcm,
+       while xm and fb sit at vcm plus the OTA's residual offset in normal mode (-0.44 mV at
+       fast, code 16). Every element's gate and well then sit off the middle of its channel,
+       and its conduction is no longer odd in the swing. The closed channel at fast under a
+       continuous 2 mV tone settles 0.92 mV from its level without it, and the rectify bench,
+       which holds xm and out at vcm, reads 0.32 mV.
+     - Blocks rectified_shift in the closed channel
+     - Not fixed. The string's bottom must follow the DC of xm, for example through a second
+       follower with a thick-oxide input on xm, and the rectify bench must hold xm and out
+       at the worst residual.
+     - The rectify bench at a residual of -0.44, 0 and +0.44 mV (0.48, 0.32 and 0.17 mV), the
+       closed-channel step study in ``doc/failures/rectified-shift.md``, and ``rectify_long``
+       in ``signoff/pending``.
