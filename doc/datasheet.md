@@ -28,7 +28,7 @@ The analog macro is the subcircuit `channel` (`circuits/channel.spice`), and the
 | pin | block | direction | level | driven by | use |
 |---|---|---|---|---|---|
 | vdd, vss | channel | supply | 1.08 to 1.32 V | chip supply | |
-| inp, inn | channel | in | vcm +- 0.3 V DC, mV signal | electrodes (10 kOhm each) | ECG lead, AC coupled by Cin |
+| inp, inn | channel | in | mV signal on a common mode of 0.38 V (every bench) | electrodes (10 kOhm each) | ECG lead, AC coupled by Cin |
 | vcm | channel | in | 0.38 V | chip reference, low impedance | common mode of xp, xm and out |
 | iref | channel | in | 0.5 uA into the pin | chip current reference | bias of OTA, DAC and follower |
 | out | channel | out | vcm +- 0.1 V in use | OTA | output, into up to 2 pF |
@@ -80,6 +80,7 @@ Min and max are over the slow, typical and fast corners, and over the seeds wher
 | pseudo-resistor over off-switch conductance | fast | | | 15.5 | x | at least 10 | schematic feedback block |
 | untrimmed leakage error at out | fast, 8 seeds | 0.008 | | 0.17 | mV | at most 0.2 | schematic feedback block |
 | DC shift under a continuous 2 mV pp tone | worst of 10 Hz and 100 Hz | 0.071 | 0.071 | 0.32 | mV | at most 0.5 | schematic feedback block |
+| DC shift of the closed channel under the same tone | 100 Hz, fast, no mismatch, 12.5 us step | | | 0.92 | mV | at most 0.5, not met | extracted core, recorded run (`doc/failures/rectified-shift.md`) |
 | open-loop DC gain of the core | bench bias, 2 pF | 88.0 | 91.1 | 91.1 | dB | at least 75 | extracted core (`signoff/core.toml`) |
 | model against transistors | output error after trim, 3 seeds a corner | 0 | 0 | 0 | mV | at most 0.5 | model and extracted core |
 | search logic, self-checking bench | 1032 cases | | 0 | | failures | none | RTL in Icarus |
