@@ -24,6 +24,7 @@ own-tests: logic-test
 
 # signoff run on every configuration
 signoff: build layout
+	@echo "open items in signoff/pending:"; cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
