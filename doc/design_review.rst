@@ -204,6 +204,7 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - Not fixed. The string's bottom must follow the DC of xm, for example through a second
        follower with a thick-oxide input on xm, and the rectify bench must hold xm and out
        at the worst residual.
-     - The rectify bench at a residual of -0.44, 0 and +0.44 mV (0.48, 0.32 and 0.17 mV), the
-       closed-channel step study in ``doc/failures/rectified-shift.md``, and ``rectify_long``
+     - The rectify bench at a residual of -0.44, 0 and +0.44 mV (0.48, 0.32 and 0.17 mV), a
+       closed-channel probe with the string's bottom on an ideal buffer of xm (0.14 mV against
+       0.69 mV at the 50 us step), the closed-channel step study in ``doc/failures/rectified-shift.md``, and ``rectify_long``
        in ``signoff/pending``.

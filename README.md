@@ -129,7 +129,7 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 
 Every row of the specification is built and has a bench, and every binding row is met at every corner and seed that it names, so `signoff/pending` lists no row of the specification. Two findings stand in `signoff/pending` under the project's own keys, and no row judges them yet:
 
-- `rectify_long`: the closed channel at fast under a continuous 2 mV peak-to-peak 100 Hz tone settles 0.92 mV from a run without the tone with a 12.5 us step, and the last halving of the step moved it by 0.05 mV (`doc/failures/rectified-shift.md`). That is above the 0.5 mV of `rectified_shift`, which the rectify bench meets on the feedback block alone with 0.32 mV at fast. The largest part of the difference comes from the channel's own DC residual. In normal mode xm and fb sit at vcm plus the OTA's residual offset (-0.44 mV at fast), while the tap string's bottom stays on vcm, so every element's gate sits off the middle of its channel and its conduction is no longer odd. The rectify bench with xm and out moved to that residual reads 0.48 mV, and in the channel the shift feeds its own residual. The tap string must follow the DC of xm, and the rectify bench must hold xm and out at the worst residual. Until then the channel is not ready for release.
+- `rectify_long`: the closed channel at fast under a continuous 2 mV peak-to-peak 100 Hz tone settles 0.92 mV from a run without the tone with a 12.5 us step, and the last halving of the step moved it by 0.05 mV (`doc/failures/rectified-shift.md`). That is above the 0.5 mV of `rectified_shift`, which the rectify bench meets on the feedback block alone with 0.32 mV at fast. The largest part of the difference comes from the channel's own DC residual. In normal mode xm and fb sit at vcm plus the OTA's residual offset (-0.44 mV at fast), while the tap string's bottom stays on vcm, so every element's gate sits off the middle of its channel and its conduction is no longer odd. The rectify bench with xm and out moved to that residual reads 0.48 mV, and in the channel the shift feeds its own residual. In a probe with the string's bottom on an ideal buffer of xm the closed channel read 0.14 mV instead of 0.69 mV (fast, 50 us step). The tap string must follow the DC of xm, and the rectify bench must hold xm and out at the worst residual. Until then the channel is not ready for release.
 - `normal_mode_dc`: in normal mode at slow the pseudo-resistors reach 2.3 POhm, and out sits -2.04 mV from vcm at code 16 without mismatch, against -0.38 mV in the settle state, where the DC error row reads it (`make normal-dc`).
 
 The kit's KLayout deck misses some wide-metal spacing errors (`kit_deck_wide_metal`, a 'tool:' row), and the project's own rule script stands in for it. The notes in `doc/failures/` record what was tried.

@@ -49,4 +49,6 @@ Its largest part is the channel's own DC residual. In normal mode xm and fb sit 
 
 That is about 0.35 mV of shift for each mV of DC residual. In the closed channel the shift itself moves the DC further the same way, so the two feed each other, and solving for that gives about -0.7 mV of the -0.92 mV. The rest is not accounted for.
 
+A probe confirmed it. With the string's bottom on an ideal buffer of xm in place of vcm (a scratch copy of the generated netlist, not committed), the closed channel at fast read 0.14 mV with the 50 us step, against 0.69 mV with the string on vcm (`signoff sim` of the rectify_long bench, fast).
+
 Next step: the string's bottom must follow the DC of xm and fb and not vcm, for example through a second follower with a thick-oxide input on xm, since a thin-oxide gate on xm draws picoamperes. The rectify bench must then hold xm and out at the residual as well, at the worst residual that dc_error allows. Still open.
