@@ -18,25 +18,31 @@ vinn inn 0 {vcm_level}
 vxp xp 0 dc {vcm_level} ac 1
 vxm xm 0 {vcm_level}
 vout out 0 dc {vcm_level} ac 1
-xblock vdd vss inp inn vcm out xp xm run settle rst_out ib_fb feedback
+xblock vdd vss inp inn vcm out xp xm run settle rst_out ib_fb ib_pr feedback
 
-* bias for the tap follower
+* bias for the tap follower and the pseudo-resistors' replica
 iref vdd iref 0.5u
 riref vdd iref 1g
-xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb bias
+xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb ib_pr bias
 
-* feedback pseudo-resistor alone, each element's gate and well at its midpoint as in the block
+* a second bias and replica servo for the pseudo-resistors alone below
+iref2 vdd iref2 0.5u
+riref2 vdd iref2 1g
+xbias2 vdd vss iref2 ib_tail2 ib_casc2 ib_dac2 ib_fb2 ib_pr2 bias
+xprctl ib_pr2 gate_bias cas_bias vdd vss feedback_prctl
+
+* feedback pseudo-resistor alone, each element's well at its midpoint as in the block
 vpr_a pr_a 0 {vcm_level}
 vpr_b pr_b 0 dc {vcm_level} ac 1
 vpr_t1 pr_t1 0 dc {vcm_level} ac 0.125
 vpr_t3 pr_t3 0 dc {vcm_level} ac 0.375
 vpr_t5 pr_t5 0 dc {vcm_level} ac 0.625
 vpr_t7 pr_t7 0 dc {vcm_level} ac 0.875
-xpr pr_a pr_b pr_t1 pr_t3 pr_t5 pr_t7 vss feedback_pseudores
+xpr pr_a pr_b pr_t1 pr_t3 pr_t5 pr_t7 gate_bias cas_bias vdd vss feedback_pseudores
 
 * input pseudo-resistor alone
 vin_a in_a 0 dc {vcm_level} ac 1
-xprin in_a vcm vcm vcm vcm vcm vss feedback_pseudores
+xprin in_a vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
 
 * S_m alone, off, with its body on the far side, held at vcm as the T holds it
 vsw_a sw_a 0 dc {vcm_level} ac 1

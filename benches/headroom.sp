@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 0.38
 iref vdd iref 0.5u
 riref vdd iref 1g
-Xbias vdd 0 iref ib_tail ib_casc ib_dac ib_fb bias
+Xbias vdd 0 iref ib_tail ib_casc ib_dac ib_fb ib_pr bias
 Xcore vdd 0 vcm xm out ib_tail ib_casc ib_dac vdd c0 c1 c2 c3 c4 core
 cload out 0 2p
 

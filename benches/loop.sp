@@ -3,9 +3,9 @@ orpecgamp loop: loop gain by double injection at the OTA output
 * core's output (ota_out) and the out net. Keeping its hierarchy and node order matters,
 * because the normal-mode operating point converged with it and failed on a flat copy.
 .subckt channel_loop vdd vss inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp
-Xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb bias
+Xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb ib_pr bias
 Xcore vdd vss xp xm ota_out ib_tail ib_casc ib_dac run c0 c1 c2 c3 c4 core
-Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb feedback
+Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb ib_pr feedback
 Xlatch vdd vss out vcm strobe cmp latch
 Cw_xp xp vss 10f
 Cw_xm xm vss 10f

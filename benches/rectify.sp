@@ -17,12 +17,12 @@ vsettle settle 0 0
 vrst rst_out 0 0
 vinp inp 0 {vcm_level}
 vinn inn 0 {vcm_level}
-xblock vdd vss inp inn vcm out xp xm run settle rst_out ib_fb feedback
+xblock vdd vss inp inn vcm out xp xm run settle rst_out ib_fb ib_pr feedback
 
 * bias for the tap follower
 iref vdd iref 0.5u
 riref vdd iref 1g
-xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb bias
+xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb ib_pr bias
 
 * out, 2 mV peak-to-peak times the gain of 100, about vcm
 vdrive tone 0 dc 0 sin(0 {swing} {freq})

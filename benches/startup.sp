@@ -103,6 +103,12 @@ let out_1ms_mv = (out_1ms - vcm_dc) * 1000
 let out_10ms_mv = (out_10ms - vcm_dc) * 1000
 let out_100ms_mv = (out_100ms - vcm_dc) * 1000
 print out_1ms_mv out_10ms_mv out_100ms_mv
+let after_search = vector(3)
+let after_search[0] = out_1ms_mv
+let after_search[1] = out_10ms_mv
+let after_search[2] = out_100ms_mv
+let dc_after_search_mv = vecmax(abs(after_search))
+print dc_after_search_mv
 let tone_from = t_tone + 1 / ftone
 let tone_to = t_tone + 4 / ftone
 meas tran out_pp pp v(out) from=$&tone_from to=$&tone_to
@@ -134,19 +140,23 @@ op
 let offset_before_mv = abs(v(out) - v(vcm)) * 1000
 print offset_before_mv
 
-* DC error at the chosen code
-* In normal mode nothing draws DC current from xm or xp: the pair's gates draw none, and
-* the junctions of S_p and S_m sit at zero bias with their bodies on the far terminal. Closing
-* S_p and S_m (the settle state) therefore leaves the DC point where it is and only helps
-* Newton, which does not converge on the teraohm nodes of normal mode at slow.
+* DC error at the chosen code, in normal mode as the next stage sees it
 alterparam c4_par = $chosen4
 alterparam c3_par = $chosen3
 alterparam c2_par = $chosen2
 alterparam c1_par = $chosen1
 alterparam c0_par = $chosen0
+alterparam settle_par = 0
 reset
 op
 let dc_error_mv = abs(v(out) - v(vcm)) * 1000
 print dc_error_mv
+
+* the search's residual, the same code in the settle state
+alterparam settle_par = 1
+reset
+op
+let residual_mv = abs(v(out) - v(vcm)) * 1000
+print residual_mv
 .endc
 .end

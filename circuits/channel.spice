@@ -1,8 +1,8 @@
 * orpecgamp channel, wiring only
 .subckt channel vdd vss inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp
-Xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb bias
+Xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb ib_pr bias
 Xcore vdd vss xp xm out ib_tail ib_casc ib_dac run c0 c1 c2 c3 c4 core
-Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb feedback
+Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb ib_pr feedback
 Xlatch vdd vss out vcm strobe cmp latch
 
 * estimated wire loads, not extracted
