@@ -2,7 +2,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/orpecgamp.toml
 
-.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom gate-current crossings normal-dc
+.PHONY: all test startup own-tests signoff clean startup-codes startup-ramp headroom gate-current crossings
 
 all: build
 
@@ -10,7 +10,6 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/rectify.mk
-include mk/normal_dc.mk
 include mk/flow.mk
 include mk/ecg.mk
 include mk/plots.mk

@@ -17,6 +17,8 @@ orpecgamp model: the channel's own search, then the runs that give the model its
 .param probe=0
 * open_loop = 1: out is held at vcm until t_hold ends, as in a bit's first cycle
 .param open_loop=0 t_hold={tclk}
+* normal = 1: normal mode at the code of the parameters, for op and ac
+.param normal=0
 .csparam tclk={tclk} t_search={t_search} t_hold={t_hold} code_step={code_step} supply={vdd}
 
 vdd vdd 0 {vdd}
@@ -24,10 +26,12 @@ vcm vcm 0 0.38
 iref vdd iref 0.5u
 riref vdd iref 1g
 
-* electrodes still, 10 kOhm each
+* electrodes still, 10 kOhm each, with the ac analysis's differential source
+vsig_p es_p sig_cm dc 0 ac 0.5
+vsig_n es_n sig_cm dc 0 ac -0.5
 vsig_cm sig_cm 0 0.38
-rs_p sig_cm inp 10k
-rs_n sig_cm inn 10k
+rs_p es_p inp 10k
+rs_n es_n inn 10k
 
 * bench clock, 22 rising edges, and reset
 vclk clk_src 0 pulse(0 {vdd*sel} {t_edge1} 5n 5n {tclk/2-5n} {tclk} 22)
@@ -67,7 +71,7 @@ vstrobe_probe strobe_probe 0 pwl(0 0 30u 0 30.05u {vdd})
 vhold hold 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+5n} 0)
 
 * controls
-brun run_drv 0 v={sel*v(run_dig)+(1-sel)*(sweep+probe)*v(entry)}
+brun run_drv 0 v={sel*v(run_dig)+(1-sel)*((sweep+probe)*v(entry)+normal*vdd)}
 bsettle settle_drv 0 v={sel*v(settle_dig)+(1-sel)*(sweep+probe)*v(entry)}
 brst rst_drv 0 v={sel*v(rst_dig)+(1-sel)*((sweep+probe)*(vdd-v(entry))+open_loop*v(hold))}
 bstrobe strobe_drv 0 v={sel*v(strobe_dig)+(1-sel)*probe*v(strobe_probe)}
@@ -92,6 +96,12 @@ xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp cha
 cload out 0 2p
 ccmp cmp 0 10f
 
+* Newton starts every op from the DC point that the switches hold in the search. Without it,
+* 2 of 30 normal-mode ops in six runs fell to ngspice's transient op, which returned out
+* 0.23 V from vcm at typical seed 1 and stopped at slow seed 1. Points that converged either
+* way moved by 30 to 50 uV.
+.nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38
+
 .control
 set num_threads=1
 save out vcm cmp run_dig c0 c1 c2 c3 c4
@@ -109,9 +119,56 @@ meas tran b0 find v(c0) at=$&search_end
 let channel_code = 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
 print channel_code
 
+* normal mode at the channel's code, then at the two codes on either side of it
+* The op leaves xp some tens of uV apart from one code or starting point to the next, about
+* Newton's tolerance (reltol 1e-4 of 0.38 V), and that scatter shows in agreement_mv. With
+* reltol at 1e-5 or 1e-6 the op fell to the transient op at typical.
+set chosen = $&channel_code
+set normal_codes = ( $chosen )
+let k = channel_code - 2
+while k le channel_code + 2
+  if (k ge 0) & (k le 31) & (k ne channel_code)
+    set normal_codes = ( $normal_codes $&k )
+  end
+  let k = k + 1
+end
+alterparam sel = 0
+alterparam normal = 1
+foreach code $normal_codes
+  let bit4 = floor($code / 16)
+  let bit3 = floor($code / 8) - 2 * floor($code / 16)
+  let bit2 = floor($code / 4) - 2 * floor($code / 8)
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit0 = $code - 2 * floor($code / 2)
+  set level4 = $&bit4
+  set level3 = $&bit3
+  set level2 = $&bit2
+  set level1 = $&bit1
+  set level0 = $&bit0
+  alterparam c4_par = $level4
+  alterparam c3_par = $level3
+  alterparam c2_par = $level2
+  alterparam c1_par = $level1
+  alterparam c0_par = $level0
+  reset
+  op
+  let normal_v = v(out) - v(vcm)
+  let xp_v = v(xdut.xp) - v(vcm)
+  echo "normal $code $&normal_v $&xp_v"
+  if $code eq $chosen
+    ac dec 20 1e-3 1e6
+    let response = mag(v(out))
+    meas ac gain_peak max response
+    let edge = gain_peak / sqrt(2)
+    meas ac f_low_hz when response=$&edge rise=1
+    meas ac f_high_hz when response=$&edge fall=last
+    echo "ac $&gain_peak $&f_low_hz $&f_high_hz"
+  end
+end
+alterparam normal = 0
+
 * sweep of the 32 codes in the settle state
 * out - vcm is read 0.5 us before each code step ends.
-alterparam sel = 0
 alterparam sweep = 1
 reset
 tran 0.2u 1.28m 0 0.5u

@@ -4,6 +4,7 @@
 module model_search;
 
     localparam real CLOCK_PERIOD_NS = 1.0e9 / 32768.0;
+    localparam real NORMAL_READ_NS = 1.0e6;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
@@ -34,16 +35,20 @@ module model_search;
         #(1.75 * CLOCK_PERIOD_NS - 1);
         rst_n = 1'b1;
         wait (done === 1'b1);
-        #(CLOCK_PERIOD_NS / 4);
+
+        // output error in normal mode, with the electrodes still
+        #(NORMAL_READ_NS);
         if (^code === 1'bx)
             $fatal(1, "model_search: the code is unknown");
+        if (!(run === 1'b1 && settle === 1'b0 && done === 1'b1))
+            $fatal(1, "model_search: the channel is not in normal mode");
         $display("model_code = %0d", code);
         $display("model_error_v = %.9e", out - vcm);
         $finish;
     end
 
     initial begin
-        #(40 * CLOCK_PERIOD_NS);
+        #(40 * CLOCK_PERIOD_NS + NORMAL_READ_NS);
         $fatal(1, "model_search: done never rose");
     end
 

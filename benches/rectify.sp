@@ -5,7 +5,7 @@ orpecgamp rectify: DC currents that the output swing rectifies on the teraohm no
 * every step once the tap follower was in, and the run took a thousand times longer; with
 * 1e-15 the averaged currents agree with it to 1e-20 A.
 .options gmin=1e-15 reltol=1e-4 abstol=1e-15 vntol=1e-9
-.param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=4
+.param vcm_level=0.38 swing=0.1 freq=10 offset=0 step_at=4 residual=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -27,12 +27,13 @@ xbias vdd vss iref ib_tail ib_casc ib_dac ib_fb ib_pr bias
 * out, 2 mV peak-to-peak times the gain of 100, about vcm
 vdrive tone 0 dc 0 sin(0 {swing} {freq})
 vstep drive tone pwl(0 0 {step_at} 0 {step_at+1m} {offset})
-eout out vcm drive 0 1
+eout out xm_level drive 0 1
 
-* xp and xm held at vcm as the closed loop holds them. Their own swing is the 1 mV input,
-* a hundred times less than out's, and rectifies ten thousand times less.
+* xp held at vcm and xm at vcm plus the search's residual, as the closed loop holds them.
+* Their own swing is the 1 mV input, a hundred times less than out's, and rectifies ten
+* thousand times less.
 vxm xm xm_level 0
-vxm_level xm_level vcm 0
+vxm_level xm_level vcm {residual}
 vxp xp xp_level 0
 vxp_level xp_level vcm 0
 

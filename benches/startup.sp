@@ -66,6 +66,7 @@ rc0 c0_drv c0 1k
 
 xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp channel
 cload out 0 2p
+.include benches/op_release.inc
 ccmp cmp 0 10f
 
 .control
@@ -148,8 +149,9 @@ alterparam c1_par = $chosen1
 alterparam c0_par = $chosen0
 alterparam settle_par = 0
 reset
-op
-let dc_error_mv = abs(v(out) - v(vcm)) * 1000
+dc vrelease 9 30 0.5
+let last = length(v(out)) - 1
+let dc_error_mv = abs(v(out)[last] - v(vcm)[last]) * 1000
 print dc_error_mv
 
 * the search's residual, the same code in the settle state

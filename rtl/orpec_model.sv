@@ -2,7 +2,8 @@
 // While run is low the OTA integrates its own offset open loop, from vcm after every rst_out
 // cycle, and the latch decides sign(out - vcm - latch_offset) at each rising edge of strobe.
 // With run high the channel follows its offset in the settle cycle and then amplifies the
-// electrode signal through a first-order high-pass and low-pass in normal mode.
+// electrode signal through a first-order high-pass and low-pass in normal mode, where the
+// leakage into the input nodes adds its own term to the output's DC.
 
 `timescale 1ns / 1ps
 
@@ -19,13 +20,13 @@ module orpec_model (
     output logic       cmp
 );
 
-    localparam int NAMES = 40;
+    localparam int NAMES = 41;
     localparam real PI = 3.14159265358979;
 
     typedef enum {UNKNOWN, SEARCH, SETTLE, NORMAL} mode_t;
 
     // Parameters, from +model_params
-    real gain, f_low, f_high, rate, search_shift, out_low, out_high, latch_offset;
+    real gain, f_low, f_high, rate, search_shift, out_low, out_high, latch_offset, leakage;
     real vos [0:31];
     real step_ns = 100.0;
 
@@ -73,7 +74,8 @@ module orpec_model (
             5: return "out_low";
             6: return "out_high";
             7: return "latch_offset";
-            default: return $sformatf("vos_%0d", index - 8);
+            8: return "leakage";
+            default: return $sformatf("vos_%0d", index - 9);
         endcase
     endfunction
 
@@ -137,8 +139,9 @@ module orpec_model (
         out_low      = values[5];
         out_high     = values[6];
         latch_offset = values[7];
+        leakage      = values[8];
         for (int c = 0; c < 32; c++)
-            vos[c] = values[8 + c];
+            vos[c] = values[9 + c];
 
         if (gain <= 0.0 || rate <= 0.0 || f_low <= 0.0 || f_high <= f_low || out_high <= out_low)
             $fatal(1, "orpec_model: %s: %s", path,
@@ -200,7 +203,7 @@ module orpec_model (
         case (mode)
             SEARCH: out = ramp;
             SETTLE: out = vcm + vos[code];
-            NORMAL: out = clip(vcm + vos[code] + lowpass);
+            NORMAL: out = clip(vcm + vos[code] + leakage + lowpass);
             default: ;
         endcase
 

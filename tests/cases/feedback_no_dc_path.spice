@@ -1,7 +1,7 @@
 * Stand-in for the feedback block with known leakage and resistances, for the test of the
 * leakage_error_mv measurement in benches/feedback_pr.sp. Not a circuit of the product.
 * Garbled input: xm has no DC path, so the deck must print no leakage_error_mv.
-.subckt feedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb
+.subckt feedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb ib_pr
 rfb_node out fb 1m
 * no DC path from xm: the resistance of xm cannot be measured
 cfb out xm 200f
@@ -10,15 +10,20 @@ rin xp vcm 3e12
 ileak_p vss xp dc 0.02f
 .ends feedback
 
-.subckt feedback_pseudores a b tap1 tap3 tap5 tap7 vss
+.subckt feedback_pseudores a b tap1 tap3 tap5 tap7 gate_bias cas_bias vdd vss
 r a b 1e12
 .ends feedback_pseudores
+
+.subckt feedback_prctl ib_pr gate_bias cas_bias vdd vss
+rg gate_bias vss 1meg
+rc cas_bias vss 1meg
+.ends feedback_prctl
 
 .subckt feedback_inswitch a b gate body vdd vss
 r a b 100e12
 .ends feedback_inswitch
 
-.subckt bias vdd vss iref ib_tail ib_casc ib_dac ib_fb
+.subckt bias vdd vss iref ib_tail ib_casc ib_dac ib_fb ib_pr
 riref iref vss 1meg
 rfb ib_fb vss 1meg
 .ends bias

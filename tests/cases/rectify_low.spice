@@ -2,7 +2,7 @@
 * test of the worst-frequency pick in benches/rectify.sp. Not a circuit of the product.
 * Into xm 0.4 pA/V^2 times the square of out - vcm low-passed at 31.83 Hz, through 1 TOhm.
 * Expected: -1.820 mV at 10 Hz (|H|^2 = 0.9101), -0.184 mV at 100 Hz (0.0920).
-.subckt feedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb
+.subckt feedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb ib_pr
 rfb_node out fb 1m
 rfb out xm 1e12
 cfb out xm 200f
@@ -17,7 +17,7 @@ rin xp vcm 2e12
 c plus minus 200f
 .ends cap_cmim
 
-.subckt bias vdd vss iref ib_tail ib_casc ib_dac ib_fb
+.subckt bias vdd vss iref ib_tail ib_casc ib_dac ib_fb ib_pr
 riref iref vss 1meg
 rfb ib_fb vss 1meg
 .ends bias

@@ -6,6 +6,7 @@ module orpec_model_tb;
 
     localparam real PI = 3.14159265358979;
     localparam real VCM = 0.38;
+    localparam real LEAKAGE = -2.0e-3;
 
     real        vinp = VCM;
     real        vinn = VCM;
@@ -60,7 +61,7 @@ module orpec_model_tb;
         strobe = 1'b0;
     endtask
 
-    // Sine between vinp and vinn, amplitude as seen by out - vcm - vos
+    // Sine between vinp and vinn, amplitude as seen by out - vcm - vos - leakage
     task automatic sine(input real frequency, input real amplitude_in, input int periods,
                         input int samples, output real amplitude, output real at_peak);
         real sample_ns;
@@ -80,7 +81,7 @@ module orpec_model_tb;
             vinp = VCM + 0.5 * amplitude_in * $sin(phase);
             vinn = VCM - 0.5 * amplitude_in * $sin(phase);
             #0.001;
-            level = out - VCM - model.vos[code];
+            level = out - VCM - model.vos[code] - LEAKAGE;
             if (n >= (periods - 1) * samples) begin
                 if (level > high)
                     high = level;
@@ -157,7 +158,8 @@ module orpec_model_tb;
         pulse_strobe();
         check(cmp === 1'b0, "cmp 1 with out below vcm");
 
-        // Normal mode starts from rest with 1 mV across the inputs, then a 1 mV step
+        // Normal mode starts from rest with 1 mV across the inputs, then a 1 mV step, both on
+        // top of the leakage term
         rst_out = 1'b1;
         code = 5'd16;
         wait_until(605);
@@ -168,11 +170,11 @@ module orpec_model_tb;
         wait_until(610);
         settle = 1'b0;
         wait_until(720);
-        check_near(out, VCM, 1.0e-9, "out 110 us into normal mode with a steady input");
+        check_near(out - VCM, LEAKAGE, 1.0e-9, "out - vcm 110 us into normal mode with a steady input");
         vinp = VCM + 1.0e-3;
         vinn = VCM - 1.0e-3;
         wait_until(830);
-        check_near(out - VCM, 0.1, 0.5e-3, "step response 110 us after a 1 mV step");
+        check_near(out - VCM, 0.1 + LEAKAGE, 0.5e-3, "step response 110 us after a 1 mV step");
 
         // Clipped at out_high after a 10 mV step
         vinp = VCM + 6.0e-3;

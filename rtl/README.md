@@ -84,6 +84,7 @@ The parameters are read at time 0 from the text file named by `+model_params=PAT
 | search_shift | offset added while run is low, the extra half-step unit (V) |
 | out_low, out_high | output saturation levels (V) |
 | latch_offset | the latch decides sign(out - vcm - latch_offset) |
+| leakage | out - vcm in normal mode less out - vcm in the settle state at the same code (V) |
 | vos_0 to vos_31 | out - vcm in the settle state at each code (V), falling as the code rises |
 
 | state | controls | out |
@@ -91,14 +92,16 @@ The parameters are read at time 0 from the text file named by `+model_params=PAT
 | search, output reset | run 0, rst_out 1 | vcm |
 | search | run 0, rst_out 0 | dout/dt = rate * (vos(code) + search_shift), clipped to out_low and out_high |
 | settle | run 1, settle 1 | vcm + vos(code) |
-| normal | run 1, settle 0 | vcm + vos(code) + y, clipped, where y is gain * (vinp - vinn) through a first-order high-pass at f_low and low-pass at f_high |
+| normal | run 1, settle 0 | vcm + vos(code) + leakage + y, clipped, where y is gain * (vinp - vinn) through a first-order high-pass at f_low and low-pass at f_high |
 | unknown | any control or code bit x or z | holds its last value |
 
 The search includes reset, where every control is low and out integrates freely. xp and xm are held at vcm during the search, so the inputs do not enter it. Both filters start from rest as normal mode begins (y = 0 with the inputs as they are), because S_p and S_m preset the capacitors. On each rising edge of strobe cmp takes the value of out - vcm - latch_offset > 0 and holds it until the next strobe, and it is 0 from time 0.
 
+In normal mode the pseudo-resistors hold xp and xm, and the currents that leak into those nodes move the output's DC away from its settle-state value. The model adds that move as `leakage` from the first instant of normal mode. The channel gets there only over the time constant of the pseudo-resistor with its capacitor, about 1/(2 pi f_low), and the model gives the settled value at once. The model bench (`benches/model.py`) takes `leakage` as the mean of normal mode less the settle state at the two codes on either side of the one that the channel's search chose. It leaves the chosen code out, because it compares the model with the channel's normal-mode operating point there. At seeds 1 and 2 of each corner it read between -0.14 and 0.01 mV.
+
 The model updates at every input event and every strobe, and on an internal step (100 ns, `+model_step_ns=N` to change it) in between. Every input is taken as constant between its events, and the ramp and both filters are solved exactly over each interval, so the step only sets how often out is refreshed and a step of a few microseconds costs no accuracy on a long record. At the default step, 0.1 s of simulated time takes about 9 s of CPU in `make model-test`.
 
-`tests/model/typical.params` holds test values near the typical results of the ac and trim benches (gain 100, f_low 0.0047 Hz, f_high 21.8 kHz, 0.8 mV a code through zero just above code 16) with a plausible rate of 3e5 1/s and a 5 mV latch offset. They are not extracted from transistor runs. `make model-test` runs `tests/model/orpec_model_tb.sv` on the round values of `tests/cases/model_known.params` at the default step and at 5 us.
+`tests/model/typical.params` holds round test values for the logic bench and the ECG record (gain 100, f_low 0.0047 Hz, f_high 21.8 kHz, 0.8 mV a code through zero just above code 16, no leakage term) with a plausible rate of 3e5 1/s and a 5 mV latch offset. They are not extracted from transistor runs, and the model bench writes the extracted set of each run to `model.params` in its folder. `make model-test` runs `tests/model/orpec_model_tb.sv` on the round values of `tests/cases/model_known.params` at the default step and at 5 us.
 
 | check | known answer |
 |---|---|
@@ -106,7 +109,7 @@ The model updates at every input event and every strobe, and on an internal step
 | ramp at code 0, 50 us after rst_out | 0.246 V above vcm (4920 V/s), then clipped at 1.0 V |
 | ramp at code 31, 30 us after rst_out | 0.1314 V below vcm, then clipped at 0.1 V |
 | latch at code 16 (120 V/s) | cmp 0 at 3 mV above vcm, inside the latch offset, 1 at 7.2 mV, and changing only at a rising edge of strobe |
-| normal mode from rest | out stays at vcm with 1 mV held across the inputs, then a 1 mV step gives 100 mV, and a 10 mV step clips at 1.0 V |
+| normal mode from rest, leakage -2 mV | out stays at vcm - 2 mV with 1 mV held across the inputs, then a 1 mV step gives 98 mV, and a 10 mV step clips at 1.0 V |
 | 10 Hz, 1 mV | 100 mV amplitude within 1%, positive at the input's positive peak |
 | 20 kHz (f_high), 1 mV | 70.7 mV within 1%, 45 degrees late |
 
