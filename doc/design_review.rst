@@ -181,30 +181,98 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        by half a step and centres the residual.
      - ``dc_error`` row at every corner and five seeds.
    * - R21
-     - dc_error is read in the settle state. In normal mode at slow the pseudo-resistors
-       reach 2.3 POhm, and the 12 to 25 aA that the operating-point aids carry at xp and xm
-       move the output: at code 16 without mismatch out sits -2.04 mV from vcm in normal mode
-       against -0.38 mV in the settle state. The T puts S_m's off conductance from xm to vcm,
-       and the model's fixed 1 fS between drain and source alone is over twice the
-       pseudo-resistor's conductance at slow, which scales the residual offset as well.
+     - dc_error was read in the settle state. In normal mode the pseudo-resistors set the DC,
+       and with their conduction left to subthreshold leakage they reached 2.3 POhm at slow,
+       so attoamperes into xp and xm moved out by up to tens of mV under mismatch.
      - Blocks dc_error at slow, in normal mode
-     - Not fixed. A pseudo-resistor biased to a set conductance at every corner would cut
-       the resistance at slow a hundredfold. The normal-mode point is recorded at each corner.
-     - Recorded run ``make normal-dc`` (``doc/runs/normal_dc.txt``), and ``normal_mode_dc`` in
-       ``signoff/pending``.
-
+     - The pseudo-resistors have a conductance set by a replica servo (2.5 to 4.5 TOhm over
+       the corners), and dc_error is read at the normal-mode operating point at the search's
+       code. Newton is helped there by a released aid (``benches/op_release.inc``), whose last
+       point leaves 1e-30 S across xp and xm. The settle-state residual is printed beside it.
+     - ``dc_error`` row at every corner and five seeds, ``tests/scripts/test_op_release.py``
+       on a case with a known answer.
    * - R22
      - The tap string of the feedback pseudo-resistor runs from the follower of fb to vcm,
-       while xm and fb sit at vcm plus the OTA's residual offset in normal mode (-0.44 mV at
-       fast, code 16). Every element's gate and well then sit off the middle of its channel,
-       and its conduction is no longer odd in the swing. The closed channel at fast under a
-       continuous 2 mV tone settles 0.92 mV from its level without it, and the rectify bench,
-       which holds xm and out at vcm, reads 0.32 mV.
-     - Blocks rectified_shift in the closed channel
-     - Not fixed. The string's bottom must follow the DC of xm, for example through a second
-       follower with a thick-oxide input on xm, and the rectify bench must hold xm and out
-       at the worst residual.
-     - The rectify bench at a residual of -0.44, 0 and +0.44 mV (0.48, 0.32 and 0.17 mV), a
-       closed-channel probe with the string's bottom on an ideal buffer of xm (0.14 mV against
-       0.69 mV at the 50 us step), the closed-channel step study in ``doc/failures/rectified-shift.md``, and ``rectify_long``
-       in ``signoff/pending``.
+       while xm and fb sit at vcm plus the search's residual in normal mode. The wells sit off
+       their elements' midpoints by amounts that differ along the chain, the chain's
+       conductance becomes uneven, and under the swing the wells leave the midpoints in phase
+       with the signal.
+     - Blocks rectified_shift
+     - Not fixed. An ideal buffer of xm at the string's bottom removes the residual's share
+       (0.067 mV at fast with -0.8 mV of residual, against 0.37 mV), see R30.
+     - The rectify bench with ``--at residual=...`` and the probes in
+       ``doc/failures/tap-drive-mismatch.md``, ``rectify_seeds`` in ``signoff/pending``.
+   * - R23
+     - switch_leakage was judged at fast alone, while at slow the model's 1 fS across S_m was
+       more than the pseudo-resistor's conductance.
+     - Blocks dc_error at slow
+     - The pseudo-resistor of set conductance is at most 4.5 TOhm, and the row runs at every
+       corner.
+     - ``switch_leakage`` row at every corner.
+   * - R24
+     - A 20 mV differential electrode step blanked the channel for minutes at typical and
+       slow, since tau = R Cf reached hundreds of seconds.
+     - Blocks use case 1 in practice
+     - tau = R Cf is 0.45 to 1.0 s over the corners.
+     - ``recovery`` row (out back within 1.5 mV within 10 s, every corner, three seeds),
+       and ``band_low_floor`` (f_low at least 0.1 Hz).
+   * - R25
+     - The output right after the search carries the switches' charge and had no limit.
+     - Blocks a budget
+     - A row of its own.
+     - ``dc_after_search`` row, the largest of |out - vcm| at 1, 10 and 100 ms after the
+       search, every corner and five seeds.
+   * - R26
+     - model_agreement compared two settle-state readings and read zero whenever both searches
+       ended on one code. Gain and band were typed in from an earlier run.
+     - Blocks use case 4 in substance
+     - The model carries a normal-mode leakage term, extracted from the normal-mode points at
+       the codes beside the chosen one. The agreement compares the model's normal-mode output
+       after its own search with the channel's normal-mode operating point, and gain and band
+       come from an ac analysis in the same session.
+     - ``model_agreement`` row, three seeds at every corner, and ``tests/scripts/test_model.py``.
+   * - R27
+     - The startup bench claimed that nothing draws DC current from xm or xp in normal mode.
+     - Minor
+     - The comment went with the change of reading in R21.
+     - Reading of ``benches/startup.sp``.
+   * - R28
+     - The resistance window at fast is narrow: the leakage row sets the top near 4.2 TOhm
+       and the noise budget the bottom near 1.9 TOhm.
+     - Blocks leakage_error or the noise budget
+     - The control current comes from three weak-inversion steps of the bias block and rises
+       with temperature, so the feedback pseudo-resistor reads 2.5, 3.2 and 4.5 TOhm at fast,
+       typical and slow without mismatch.
+     - ``feedback_pr`` bench (pr_tohm_0 at every corner), ``leakage_error`` at fast with eight
+       seeds, ``noise`` row.
+   * - R29
+     - A gate a control voltage below its tap has no headroom at slow, and a diode replica near
+       Vgs = 0 at fast conducts only part of its forward current.
+     - Blocks thd and rectified_shift at slow
+     - The elements are thick-oxide NMOS devices in isolated p-wells on their taps, with the
+       gate a shifter's drop above the tap. The replica is servoed at a drain voltage of 0.2 V
+       or more, so it stays saturated at fast, and every shifter copies the servo's shifter.
+       The failures met on the way are in ``doc/failures/pseudo-resistor-servo.md``.
+     - ``thd`` and ``rectify`` rows at slow, the resistance at fast from ``feedback_pr``.
+   * - R30
+     - Offsets of the tap drive move the wells off their midpoints like the residual of R22.
+     - Blocks rectified_shift at mismatch seeds
+     - Not fixed. At fast two seeds read 0.37 and 0.68 mV, and 0.25 and 0.48 mV with ideal
+       buffers at both ends of the string, so the mismatch of the elements, shifters and
+       string adds to the follower's offset. The tap drive must make the chain's conduction
+       even in effect, for example with taps that follow the chain's own midpoints.
+     - Probes in ``doc/failures/tap-drive-mismatch.md``, ``rectify_seeds`` in
+       ``signoff/pending``.
+   * - R31
+     - A step on the electrodes leaves a tail of a (1 - R_f/R_in) on out, decaying with the xp
+       pole R_in (Cin + Cf), 80 s at 4 TOhm.
+     - Blocks the recovery row
+     - Both chains are drawn alike from one element, shifter and source, and share the
+       servo. No restore cycle.
+     - ``recovery`` row at every corner and three seeds.
+   * - R32
+     - The closed channel's shift cannot be read accurately within CI.
+     - Blocks the CI budget
+     - The closed channel stays a recorded run at a 12.5 us step over five time constants,
+       at fast and slow. The CI row is the feedback block's bench.
+     - Recorded run ``make rectify-long`` (``doc/runs/rectify_long.txt``).
