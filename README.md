@@ -14,10 +14,12 @@ orpecgamp is a single-lead ECG input channel for a wearable patch chip on IHP SG
               +--S_m-tee-S_tee-+ -- S_fb_vcm -- vcm            code[4:0], controls <- orpec_trim
                     +-- vcm (normal mode)
               fb -- follower -- rhigh string -- vcm: taps at 1/8, 3/8, 5/8, 7/8 for the
-                                                  feedback PR's gates and wells
+                                                  feedback PR's wells
+              ib_pr (pA) -- replica servo -- every PR element's gate a shifter's drop
+                                             above its well
 ```
 
-The feedback pseudo-resistor is four thick-oxide PMOS elements in series, each in its own well, with gate and well on a tap at its own midpoint. A unity follower of fb drives an rhigh string to vcm, and the string gives the taps, so every element conducts oddly in the output swing and a continuous signal leaves the output's DC where it was. S_m is the inner half of a T whose middle node sits at vcm in normal mode, so S_m holds no voltage while out swings.
+Each pseudo-resistor is four thick-oxide NMOS elements in series, each in its own isolated p-well. On the feedback side the wells sit on taps at their elements' midpoints: a unity follower of fb drives an rhigh string to vcm, and the string gives the taps, so each element's junctions swing an eighth of the output, and an element whose well sits on its midpoint conducts oddly in the swing. On the xp side the wells sit on vcm. Every element's gate sits one shifter's drop above its well, and the shifter carries a copy of the current of a replica servo. The replica, 64 fingers of the element, sinks a few pA that the bias block divides down from iref, so each element conducts a 64th of that current over Ut, whatever the process. The feedback pseudo-resistor reads 2.5, 3.2 and 4.5 TOhm at fast, typical and slow, where it used to spread from 3.5 TOhm to 2.3 POhm with its conduction left to subthreshold leakage. S_m is the inner half of a T whose middle node sits at vcm in normal mode, so S_m holds no voltage while out swings.
 
 ## Results
 

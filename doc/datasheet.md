@@ -19,7 +19,7 @@ A real-number SystemVerilog model of the channel, `rtl/orpec_model.sv`, comes wi
                                                           strobe <-- orpec_trim
 ```
 
-Cin is 20 pF and Cf 200 fF on each side, so the gain is Cin/Cf. The pseudo-resistors (PR) are four thick-oxide PMOS elements in series, and they set the high-pass corner with Cf. On the feedback side each element has its gate and well on its own tap of a string that a follower of fb drives, so the output swing leaves their conduction odd, and on the xp side they sit on vcm. The switches S_p and S_m hold xp and xm at vcm through the search and preset them at its end.
+Cin is 20 pF and Cf 200 fF on each side, so the gain is Cin/Cf. The pseudo-resistors (PR) are four thick-oxide NMOS elements in series, each in its own isolated p-well, and they set the high-pass corner with Cf. Their conductance is set by a replica servo from a few pA of the bias block, so the feedback one reads 2.5 to 4.5 TOhm over the corners. On the feedback side each element's well sits on its own tap of a string that a follower of fb drives, and on the xp side on vcm. Every gate sits a shifter's drop above its well. The switches S_p and S_m hold xp and xm at vcm through the search and preset them at its end.
 
 ## Pins
 
@@ -124,15 +124,17 @@ The OTA was planned around thin-oxide devices. At 1.2 V and with teraohm input n
 
 **Reading the code.** `code[4:0]` is final after `done` rises and stays until the next reset. Its step is about 0.8 mV at the input at typical, and a larger code moves out down. The search ends within half a step of zero offset plus the latch's resolution, because one extra DAC unit moves every decision by half a step while run is low.
 
-**Output DC.** The DC error in the table is read in the settle state, where out - vcm is the OTA's residual offset. In normal mode the pseudo-resistors, not the follower, set the DC, and at slow they reach 2.3 POhm, so attoamperes into xp and xm move it. Without mismatch at code 16 out sits 0.01, -2.04 and -0.51 mV from vcm at typical, slow and fast (`make normal-dc`, `doc/runs/normal_dc.txt`). A following stage must take a few mV of DC at out.
+**Output DC.** The DC error in the table is read at the operating point of normal mode with the code that the search chose, which is the level that a DC-coupled next stage sees. It is the search's residual (read in the settle state, where out - vcm is the OTA's offset at that code) plus what the currents into xp and xm do through the pseudo-resistors. Right after the search the switches' charge adds to it and relaxes with the pseudo-resistors' time constants, so the output 1, 10 and 100 ms into normal mode has a row of its own.
 
-**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`). A continuous tone moves the output's DC by at most 0.32 mV in the feedback block's own bench. The closed channel at fast under a 2 mV 100 Hz tone settles about 0.9 mV away (0.92 mV with a 12.5 us step), above the 0.5 mV that the specification allows. Most of it comes from the channel's own DC residual, which the tap string of the feedback pseudo-resistor does not follow (`doc/failures/rectified-shift.md`).
+**Electrode steps.** A 20 mV differential step on the electrodes drives out to the rail. It comes back with R Cf of the feedback pseudo-resistor (0.45 s at fast to 1.0 s at slow), and a tail of about (1 - R_f/R_in) times the step on xp decays with the much slower xp pole, so a mismatch between the two pseudo-resistors shows as a slow millivolt offset after the step.
+
+**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`). A continuous tone moves the output's DC in the feedback block's own bench by the figure in the table, without mismatch and with xm and out on vcm. With the search's residual on xm and out, or with a mismatch draw, that bench reads up to 0.64 mV, above the 0.5 mV that the specification allows (`doc/failures/tap-drive-mismatch.md`).
 
 ## The model
 
-`orpec_model` takes the electrode voltages, vcm, the controls and the code, and gives out and cmp. In normal mode out = vcm + vos(code) + the band-passed gain times vinp - vinn, in the settle state out = vcm + vos(code), and during the search out ramps at rate times (vos(code) + search_shift) from vcm after each hold and clips at out_low and out_high. The latch decides at the strobe's rising edge with its own offset. Its parameter file is described in `rtl/README.md`.
+`orpec_model` takes the electrode voltages, vcm, the controls and the code, and gives out and cmp. In normal mode out = vcm + vos(code) + leakage + the band-passed gain times vinp - vinn, in the settle state out = vcm + vos(code), and during the search out ramps at rate times (vos(code) + search_shift) from vcm after each hold and clips at out_low and out_high. The latch decides at the strobe's rising edge with its own offset. Its parameter file is described in `rtl/README.md`.
 
-The model bench (`benches/model.py`) runs the channel's own search with the logic in d_cosim, a sweep of the 32 codes in the settle state with a latch strobe at each, and open-loop ramps near the code where the offset changes sign, all in one ngspice session on one netlist. It extracts vos(code), rate, search_shift, the latch offset and the saturation levels from them, runs the model's search in Icarus, and prints the difference of the two output errors after trim. Gain, f_low and f_high are not extracted by this bench. They are typed into it from the ac bench's figures of the CI run above, at each corner, since they do not bear on the search. A ten-second ECG-like record through the model, after its search, is in `doc/runs/ecg.txt` (`make ecg`).
+The model bench (`benches/model.py`) runs the channel's own search with the logic in d_cosim, normal-mode operating points at the chosen code and the codes on either side, an ac analysis at the chosen code, a sweep of the 32 codes in the settle state with a latch strobe at each, and open-loop ramps near the code where the offset changes sign, all in one ngspice session on one netlist. It extracts vos(code), the leakage term (from the codes beside the chosen one), gain, f_low, f_high, rate, search_shift, the latch offset and the saturation levels, runs the model's search in Icarus, and compares the model's normal-mode output after its search with the channel's normal-mode operating point at its own code. A ten-second ECG-like record through the model, after its search, is in `doc/runs/ecg.txt` (`make ecg`). That record ran on the round test values of `tests/model/typical.params`, not on an extracted set.
 
 ## Layout
 
