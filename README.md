@@ -23,51 +23,51 @@ Each pseudo-resistor is four thick-oxide NMOS elements in series, each in its ow
 
 ## Results
 
-The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (`layout/core.tcl`), and every channel bench below runs with the extracted core in place. Logs land in `build/signoff/orpecgamp/spec/`, and mismatch rows use the kit's mismatch models with fixed seeds.
+The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (`layout/core.tcl`), and every channel bench below runs with the extracted core in place and the schematic bias, feedback block and latch around it. Logs land in `build/signoff/orpecgamp/spec/`, and mismatch rows use the kit's mismatch models with fixed seeds. Where a row has seeds, the figure is the worst of them at that corner.
 
 | row | limit | typical | slow | fast | from | status |
 |---|---|---|---|---|---|---|
 | gain at 10 Hz (`ac`) | 39.0 to 40.5 dB | 39.97 | 39.96 | 39.94 | extracted core | met |
-| f_low (`ac`) | at most 1 Hz | 0.0047 | 0.0003 | 0.25 | extracted core | met |
+| f_low (`ac`) | at most 1 Hz | 0.25 | 0.16 | 0.35 | extracted core | met |
+| f_low floor (`ac`, own row) | at least 0.1 Hz | 0.25 | 0.16 | 0.35 | extracted core | met |
 | f_high (`ac`) | at least 1 kHz | 21.8 kHz | 22.7 kHz | 19.4 kHz | extracted core | met |
-| input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 3.53 | 3.39 | 3.93 | extracted core | met |
-| DC error after trim (`startup`, worst of 5 seeds) | at most 1.5 mV | 0.24 | 0.21 | 0.31 | extracted core | met |
-| trim reach (`trim`, worst of 8 seeds) | at most 1.0 mV | 0.25 | 0.23 | 0.31 | extracted core | met |
-| THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.10 | 0.070 | 0.29 | extracted core | met |
-| supply current (`supply`) | at most 12 uA | 8.11 | | | extracted core | met |
-| CMRR at 50 Hz (`cmrr`, 5 seeds, stretch) | at least 70 dB | 86.9 | | | extracted core | met |
-| gain after own trim (`startup`, lowest of 6 runs) | 39.0 to 40.5 dB | 39.96 | 39.95 | 39.91 | extracted core | met |
+| input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 3.62 | 3.44 | 3.97 | extracted core | met |
+| DC error after trim, normal mode (`startup`, 5 seeds) | at most 1.5 mV | 0.44 | 0.38 | 0.52 | extracted core | met |
+| search residual, settle state (`startup`, 5 seeds) | printed | 0.39 | 0.37 | 0.46 | extracted core | |
+| out - vcm 1, 10 and 100 ms after the search (`startup`, 5 seeds, own row) | at most 1.5 mV | 0.47 | 0.35 | 1.42 | extracted core | met |
+| trim reach (`trim`, 8 seeds) | at most 1.0 mV | 0.38 | 0.36 | 0.43 | extracted core | met |
+| THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.11 | 0.075 | 0.28 | extracted core | met |
+| supply current (`supply`) | at most 12 uA | 8.15 | | | extracted core | met |
+| CMRR at 50 Hz (`cmrr`, 5 seeds, stretch) | at least 70 dB | 88.9 | | | extracted core | met |
+| gain after own trim (`startup`) | 39.0 to 40.5 dB | 39.96 | 39.95 | 39.91 | extracted core | met |
 | trim cycles (`startup`) | exactly 20 | 20 | 20 | 20 | extracted core | met |
-| offset before trim (`startup`, worst of 6 runs, stretch) | reported | 0.67 mV | 0.65 mV | 0.73 mV | extracted core | |
+| offset before trim (`startup`, 5 seeds, stretch) | reported | 0.81 mV | 0.80 mV | 0.87 mV | extracted core | |
 | phase margin, normal mode (`loop`) | at least 60 deg | 85.6 | 85.7 | 85.8 | extracted core | met |
 | phase margin, settle follower (`loop`) | at least 60 deg | 71.4 | 65.7 | 72.6 | extracted core | met |
+| recovery from a 20 mV electrode step (`recovery`, 3 seeds, own row) | at most 10 s | 5.7 | 9.7 | 4.0 | extracted core | met |
+| model against transistors, normal mode (`model`, 3 seeds) | at most 0.5 mV | 0.061 | 0.093 | 0.014 | model and extracted core | met |
 | latch decisions at +-1 mV (`latch_decide`) | no error | 0 | 0 | 0 | schematic latch | met |
-| pseudo-resistor over off-switch conductance (`feedback_pr`) | at least 10 at fast | | | 15.5 | schematic feedback block | met |
-| leakage error at the output, untrimmed (`feedback_pr`, worst of 8 seeds) | at most 0.2 mV at fast | | | 0.165 | schematic feedback block | met |
-| DC shift under a 2 mV pp tone (`rectify`, worst of 10 Hz and 100 Hz) | at most 0.5 mV | 0.071 | 0.31 | 0.32 | schematic feedback block | met |
+| feedback pseudo-resistor (`feedback_pr`) | 1.9 to 4.2 TOhm at fast, at most 7 | 3.17 TOhm | 4.54 TOhm | 2.53 TOhm | schematic feedback block | |
+| pseudo-resistor over off-switch conductance (`feedback_pr`) | at least 10 | 69.0 | 93.9 | 21.6 | schematic feedback block | met |
+| leakage error at the output, untrimmed (`feedback_pr`, 8 seeds) | at most 0.2 mV at fast | | | 0.019 | schematic feedback block | met |
+| DC shift under a 2 mV pp tone (`rectify`, no mismatch, xm and out on vcm) | at most 0.5 mV | 0.15 | 0.19 | 0.067 | schematic feedback block | met |
 | open-loop DC gain of the core (`core_gain`, `signoff/core.toml`) | at least 75 dB | 91.1 | 88.1 | 88.0 | extracted core | met |
 
-The figures come from the `.ci/run` of a clean clone of this tree (`signoff run` on both configurations), except the open-loop gain, which comes from `signoff run signoff/core.toml` in the same run. "Extracted core" means the channel bench ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. `circuits/channel.spice` keeps its estimated wire loads for the wiring outside the drawn core (xp and xm from the capacitor array to the pair, out and vcm).
+The figures come from `signoff run signoff/orpecgamp.toml` in the working tree at the commit before the startup bench got its nodeset, except the slow seed 2 of the startup bench, whose released operating point failed there and which reads 0.15 mV of DC error and 0.28 mV after the search with the nodeset (`signoff sim signoff/orpecgamp.toml startup --corner slow --samples 2`). The open-loop gain of the core comes from the CI run of the earlier netlist, since the core has not changed. The channel's run took 35 minutes for its rows and 12 for its three planted faults, all caught, on a machine that ran the two closed-channel runs of `make rectify-long` beside it. "Extracted core" means the channel bench ran with the drawn core extracted by Magic (capacitance only). `circuits/channel.spice` keeps its estimated wire loads for the wiring outside the drawn core (xp and xm from the capacitor array to the pair, out and vcm).
 
-The search centres its residual. One extra DAC unit goes to the left load while run is low, which moves every decision by half a step, so the DC error after trim is at most half a step plus mismatch. The code chosen without mismatch is 10000 at typical and 01111 at slow and fast, and the trim step is 0.80 mV at the input at typical (`signoff sim signoff/orpecgamp.toml trim --corner typical --samples 0`). DC error and offset before trim are read in the settle state, where out - vcm is the input offset. The settle state shorts the feedback pseudo-resistor, so the DC error leaves out the leakage error, which the leakage row gives on its own, and the normal-mode DC point at slow described below.
+The DC error is read where the chip uses the channel: at the operating point of normal mode with the code that the search chose. Newton does not always find that point from scratch under mismatch, so the startup bench releases it (`benches/op_release.inc`). A dc sweep walks a conductance from xm to out and from xp to vcm from 1 nS down to 1e-30 S, each point starting from the one before, and the last point is read. `tests/scripts/test_op_release.py` checks on teraohm nodes with known currents that the last point is the free one to 1 uV. The search's residual, read in the settle state where out - vcm is the OTA's offset at that code, is printed beside it. The search centres that residual. One extra DAC unit goes to the left load while run is low, which moves every decision by half a step, so the residual is at most half a step plus mismatch. The code chosen without mismatch is 10000 at typical and 01111 at slow and fast, and the trim step is 0.80 mV at the input at typical.
 
-The small-signal benches (ac, noise, cmrr, loop) take their operating point with a 1e24 H inductor from xm to out and from xp to vcm (`benches/op_aids.inc`). At DC these put xm at out and xp at vcm, where the pseudo-resistors carry no current, and at 0.1 mHz each is over a hundred thousand times the pseudo-resistor. Without them Newton does not converge on the teraohm nodes at slow (`doc/failures/normal-mode-newton.md`). In a probe at fast, where the operating point also converges without them, the ac bench read the same gain and band with and without them. The transient benches (thd, supply) start in the settle state and enter normal mode after 20 to 50 us, as the channel does after its search.
+The small-signal benches (ac, noise, cmrr, loop) still take their operating point with a 1e24 H inductor from xm to out and from xp to vcm (`benches/op_aids.inc`), which puts xm at out and xp at vcm at DC. Without them the ac, noise and loop benches converged at every corner without mismatch, but three of the five cmrr seeds did not. The transient benches (thd, supply, recovery) start in the settle state and enter normal mode after 20 to 50 us, as the channel does after its search.
 
-The rectify bench (design review R12 and R17) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. It meets the 0.5 mV at every corner. The closed channel at fast does not agree with it. Under a continuous 2 mV peak-to-peak 100 Hz tone it settles 0.69 mV from the level of a run without the tone (`make rectify-long`, `doc/runs/rectify_long.txt`, 4.78 mV with the earlier feedback block), and 0.58, 0.88 and 0.92 mV with steps of 100, 25 and 12.5 us (`signoff sim` of the bench with the step changed, fast), so it settles near 0.9 mV. That run takes 20 minutes of CPU, twice its budget. In a probe with ideal taps in place of the follower, at the 100 us step, it read 0.24 mV. The open items below say where most of the difference comes from, and the closed channel's figure stands in `signoff/pending`.
+Right after the search the switches' charge holds out away from vcm. At fast it reads 1.37 mV 1 ms into normal mode without mismatch and up to 1.42 mV over the seeds, against 0.46 mV in the settle state, and it relaxes with the pseudo-resistors' time constants, which is why it has a row of its own.
 
-In normal mode at slow the pseudo-resistors reach 2.3 POhm, and attoamperes at xp and xm set the output's DC. `make normal-dc` finds the operating point without the aids by one linear step from the aided one: at code 16 without mismatch out sits 0.01, -2.04 and -0.51 mV from vcm at typical, slow and fast, against -0.39, -0.38 and -0.44 mV in the settle state (`doc/runs/normal_dc.txt`). No row judges that point yet, and it stands in `signoff/pending` (design review R21).
+A 20 mV differential step on the electrodes drives out to the rail. It returns with R Cf of the feedback pseudo-resistor, and the step left on xp decays with R_in (Cin + Cf), tens of seconds, so a mismatch between the input and feedback pseudo-resistors leaves a slow tail of (1 - R_f/R_in) times it. At slow seed 1 out took 9.7 s to come back within 1.5 mV, close to the 10 s of the row, and the figure carries about 0.2 s of numerical noise between time steps.
 
-The settle follower has its 60 degrees again. Six 2.4 pF units behind 118 kOhm load out in the settle state alone and put a zero below the second pole that the enlarged loads brought. Once the benches had their operating-point aids, the normal-mode benches converge with it in place.
-
-The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best passives, ff at 1.08 V and 70 C, ff with the worst passives) were run once with the extracted core, each bench without mismatch (`make crossings`, `doc/runs/crossings.txt`). Every row is met at every crossing. The worst figures there are 18.1 kHz of f_high, 4.06 uVrms of noise and 0.32 % THD at ss and 70 C, 0.25 Hz of f_low at ff and 70 C, 8.32 uA with ff and the worst passives, 85.5 degrees of normal-mode phase margin at ss, 1.32 V and 0 C, and 61.3 degrees for the settle follower at ss with the best passives. The gain stays between 39.93 and 39.98 dB.
-
-After the search, out sits 1.29 mV from vcm 1 ms into normal mode at fast and 1.16 mV after 100 ms (`startup`, no mismatch), against 0.46 mV in the settle state (-0.21 and 0.30 mV at typical and slow), because S_m, S_p and the settle load's switch leave some charge behind as they open.
-
-The whole `.ci/run` of a clean clone took 18 minutes (1080 s), of which the channel's rows took 11.5 and its three planted faults 5.7, and both configurations ended in SIGNOFF PASS. The rectify bench had run past an hour at typical and slow, until its abstol went from 1e-16 to 1e-15 (`doc/failures/rectify-bench.md`). It now takes 2 to 4 minutes a corner.
+The rectify bench (design review R12, R17 and R22) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. Without mismatch and with xm and out on vcm it meets the 0.5 mV at every corner. With the search's residual on xm and out, or with a mismatch draw, it does not (`rectify_seeds` below). The crossings of the ranges (`make crossings`, `doc/runs/crossings.txt`) were run with the earlier feedback block and have not been run again with the pseudo-resistor of set conductance.
 
 ## Model, search logic and flow
 
-`orpec_model` (`rtl/orpec_model.sv`) is the channel's real-number model for the chip's simulations, and `rtl/README.md` gives its ports, parameters and behaviour. The model bench (`benches/model.py`, row `model_agreement`) runs the channel's own search with the logic in d_cosim, a settle-state sweep of the 32 codes with a latch strobe at each code, and open-loop ramps near the code where the offset changes sign, in one ngspice session on one netlist, so the search and the parameters see one mismatch draw. It extracts the offset table, the ramp's rate, the search shift, the latch offset (less the hold switch's kick) and the saturation levels, runs the model's own search in Icarus on them, and prints the difference of the two output errors after trim, both read from the settle-state table. Gain, f_low and f_high are typed into the bench from the ac bench's figures of the CI run above, because they do not bear on the search. At each of the three corners and three seeds (`signoff sim signoff/orpecgamp.toml model --corner C`), the model's search ended on the channel's own code, 16 in six runs and 15 in three, so `agreement_mv` read 0 in all nine. The extracted rate was 12.9 to 16.4 per us, the search shift 0.34 to 0.41 mV and the latch offset less the kick 0.4 to 9.3 mV. One run takes about 4 minutes of one core (220 to 236 s), so the bench costs about 35 core-minutes in CI, and its time-out is 20 minutes a run.
+`orpec_model` (`rtl/orpec_model.sv`) is the channel's real-number model for the chip's simulations, and `rtl/README.md` gives its ports, parameters and behaviour. The model bench (`benches/model.py`, row `model_agreement`) runs, in one ngspice session on one netlist, the channel's own search with the logic in d_cosim, normal-mode operating points at the chosen code and the two codes on either side, an ac analysis at the chosen code, a settle-state sweep of the 32 codes with a latch strobe at each code, and open-loop ramps near the code where the offset changes sign, so the search and the parameters see one mismatch draw. It extracts the offset table, gain, f_low and f_high, the normal-mode leakage term (the mean of normal mode less the settle state at the four neighbouring codes, leaving out the code where the two are compared), the ramp's rate, the search shift, the latch offset and the saturation levels. It then runs the model's own search in Icarus and compares the model's normal-mode output after that search with the channel's normal-mode operating point at its own code. In the CI run above the two agreed within 0.061, 0.093 and 0.014 mV at typical, slow and fast (three seeds each), and both searches ended on one code in every run. The normal-mode operating points there differ by 30 to 50 uV between starting points, about Newton's tolerance, and that scatter makes up most of the figure.
 
 The logic bench (`logic`, `make logic-bench`) runs `orpec_trim` around the model in Icarus: each of the 32 codes placed at zero offset, then 1000 cases of seeded random offset and DAC non-linearity. Each case must end on the code nearest zero offset, or on a neighbour that lies within twice the latch's resolution plus the step's departure from two search shifts, and `run` must rise exactly 20 cycles after the first edge. It read 0 failures in 1032 cases in 2 s. The reset test asserts rst_n at power-up and at 9 points during and after the search, including around a strobe, and counts every output that is ever unknown after the first reset. It read 0. `tests/scripts/test_logic_bench.py` runs the bench on broken copies and checks that each break is counted.
 
@@ -103,8 +103,7 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 | `make startup-ramp` | recorded run for design review R5, result in `doc/runs/startup_ramp.txt` |
 | `make headroom` | recorded run for design review R6 and R11, saturation margins at slow in `doc/runs/headroom.txt` |
 | `make gate-current` | recorded run for design review R1, gate current of one input device at fast in `doc/runs/gate_current.txt` |
-| `make rectify-long` | recorded run for design review R12, the DC shift of the closed channel at fast under a 2 mV tone, against a run without it, in `doc/runs/rectify_long.txt` |
-| `make normal-dc` | recorded run for design review R21, the output DC in normal mode against the settle state in `doc/runs/normal_dc.txt` |
+| `make rectify-long` | recorded run for design review R12, R22 and R32, the DC shift of the closed channel at fast and slow under a 2 mV tone at a 12.5 us step, against a run without it, in `doc/runs/rectify_long.txt` |
 | `make crossings` | each bench once at the crossings of the ranges (`benches/crossings.toml`), result in `doc/runs/crossings.txt` |
 | `make logic-test` | the search's tests in Icarus and ngspice: the state-table testbench, the d_cosim smoke test, the model's known answers and the self-checking bench with its reset test |
 | `make logic-bench` | the self-checking bench of the search around the model and the reset test, as the `logic` bench runs them |
@@ -129,9 +128,9 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 
 ## Open items
 
-Every row of the specification is built and has a bench, and every binding row is met at every corner and seed that it names, so `signoff/pending` lists no row of the specification. Two findings stand in `signoff/pending` under the project's own keys, and no row judges them yet:
+Every row of the specification is built and has a bench, and every binding row is met at every corner and seed that it names, so `signoff/pending` lists no row of the specification. Two findings stand in `signoff/pending` under the project's own keys, and the channel is not ready for release while they do:
 
-- `rectify_long`: the closed channel at fast under a continuous 2 mV peak-to-peak 100 Hz tone settles 0.92 mV from a run without the tone with a 12.5 us step, and the last halving of the step moved it by 0.05 mV (`doc/failures/rectified-shift.md`). That is above the 0.5 mV of `rectified_shift`, which the rectify bench meets on the feedback block alone with 0.32 mV at fast. The largest part of the difference comes from the channel's own DC residual. In normal mode xm and fb sit at vcm plus the OTA's residual offset (-0.44 mV at fast), while the tap string's bottom stays on vcm, so every element's gate sits off the middle of its channel and its conduction is no longer odd. The rectify bench with xm and out moved to that residual reads 0.48 mV, and in the channel the shift feeds its own residual. In a probe with the string's bottom on an ideal buffer of xm the closed channel read 0.14 mV instead of 0.69 mV (fast, 50 us step). The tap string must follow the DC of xm, and the rectify bench must hold xm and out at the worst residual. Until then the channel is not ready for release.
-- `normal_mode_dc`: in normal mode at slow the pseudo-resistors reach 2.3 POhm, and out sits -2.04 mV from vcm at code 16 without mismatch, against -0.38 mV in the settle state, where the DC error row reads it (`make normal-dc`).
+- `rectify_seeds`: the rectify bench meets the 0.5 mV only without mismatch and with xm and out on vcm. With the search's residual budget of 0.8 mV on xm and out it reads 0.37 and 0.24 mV at fast (-0.8 and +0.8 mV), 0.53 mV at typical and 0.64 mV at slow, and two mismatch seeds at fast read 0.37 and 0.68 mV. The tap string's bottom on vcm accounts for the residual's share, which an ideal buffer of xm at the bottom removes. The mismatch draws come mostly from the elements, shifters and string themselves, because they make the chain's conduction uneven along its length, so the wells leave their midpoints in phase with the swing (0.25 and 0.48 mV with ideal buffers at both ends of the string). The tap drive that removes both is not built yet (`doc/failures/tap-drive-mismatch.md`, design review R22 and R30).
+- `rectify_long`: the closed channel under a continuous 2 mV 100 Hz tone at a 12.5 us step, at fast over 3.5 s and at slow over 5 s (`make rectify-long`). With the earlier feedback block it settled 0.92 mV away at fast.
 
 The kit's KLayout deck misses some wide-metal spacing errors (`kit_deck_wide_metal`, a 'tool:' row), and the project's own rule script stands in for it. The notes in `doc/failures/` record what was tried.

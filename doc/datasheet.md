@@ -1,6 +1,6 @@
 # orpecgamp: single-lead ECG input channel, IHP SG13G2
 
-orpecgamp amplifies one ECG lead by 100 (40 dB) from two electrodes into a 2 pF load, with a band from below 1 Hz to about 20 kHz and 3.5 uVrms of input noise from 1 Hz to 500 Hz. A capacitive-feedback amplifier is built around Krummenacher's single-stage cascode OTA, and the OTA's offset is trimmed at every power-up. The search logic `orpec_trim` runs a 5-bit successive approximation in 20 cycles of a 32.768 kHz clock, using the OTA open loop as the preamplifier of a StrongARM latch, and then hands the channel over to normal mode already at its DC point. The channel draws 8.1 uA from 1.2 V at typical, and its drawn core (OTA and trim DAC) measures 43170 um2.
+orpecgamp amplifies one ECG lead by 100 (40 dB) from two electrodes into a 2 pF load, with a band from 0.16 to 0.35 Hz up to about 20 kHz and 3.6 uVrms of input noise from 1 Hz to 500 Hz. A capacitive-feedback amplifier is built around Krummenacher's single-stage cascode OTA, and the OTA's offset is trimmed at every power-up. The search logic `orpec_trim` runs a 5-bit successive approximation in 20 cycles of a 32.768 kHz clock, using the OTA open loop as the preamplifier of a StrongARM latch, and then hands the channel over to normal mode already at its DC point. The channel draws 8.1 uA from 1.2 V at typical, and its drawn core (OTA and trim DAC) measures 43170 um2.
 
 A real-number SystemVerilog model of the channel, `rtl/orpec_model.sv`, comes with it for the chip's own simulations. Its search parameters are extracted from the transistors at each corner and seed, and in the nine runs of its bench (three corners, three seeds) its search ended on the transistor channel's own code.
 
@@ -58,37 +58,41 @@ The slow corner is ss, 1.08 V, 0 C with the worst passives, and the fast corner 
 
 ## Results
 
-Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch, or the median of its seeds. "Extracted core" means the channel ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. Unless the row says otherwise, the figures come from `signoff run signoff/orpecgamp.toml` in the `.ci/run` of a clean clone of this tree (18 minutes, both configurations SIGNOFF PASS).
+Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch. "Extracted core" means the channel ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. Unless the row says otherwise, the figures come from `signoff run signoff/orpecgamp.toml` in the working tree (see the README's Results for the one startup seed that was run again).
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
 | mid-band gain | 10 Hz | 39.94 | 39.97 | 39.97 | dB | 39 to 40.5 | extracted core |
-| low -3 dB corner | | 0.0003 | 0.0047 | 0.25 | Hz | at most 1 | extracted core |
+| low -3 dB corner | | 0.16 | 0.25 | 0.35 | Hz | 0.1 to 1 | extracted core |
 | high -3 dB corner | | 19.4 | 21.8 | 22.7 | kHz | at least 1 | extracted core |
-| input noise | 1 Hz to 500 Hz, sources included | 3.39 | 3.53 | 3.93 | uVrms | at most 5 | extracted core |
-| THD | 2 mV pp at 10 Hz | 0.070 | 0.10 | 0.29 | % | at most 1 | extracted core |
-| supply current | 1.2 V, 27 C, from a transient | | 8.11 | | uA | at most 12 | extracted core |
-| CMRR | 50 Hz, 5 seeds at typical | 86.9 | 90.1 | 102 | dB | at least 70 (stretch row) | extracted core |
-| output DC error after trim | settle state, 5 seeds a corner | 0.010 | 0.11 | 0.31 | mV | at most 1.5 | extracted core |
-| input offset left by the best code | 8 seeds a corner | 0.010 | 0.18 | 0.31 | mV | at most 1.0 | extracted core |
-| input offset before trim | code 16, 5 seeds a corner | 0.025 | 0.21 | 0.72 | mV | reported | extracted core |
-| gain after the channel's own search | logic in d_cosim | 39.92 | 39.96 | 39.96 | dB | 39 to 40.5 | extracted core |
+| input noise | 1 Hz to 500 Hz, sources included | 3.44 | 3.62 | 3.97 | uVrms | at most 5 | extracted core |
+| THD | 2 mV pp at 10 Hz | 0.075 | 0.11 | 0.28 | % | at most 1 | extracted core |
+| supply current | 1.2 V, 27 C, from a transient | | 8.15 | | uA | at most 12 | extracted core |
+| CMRR | 50 Hz, 5 seeds at typical | 88.9 | | 92.3 | dB | at least 70 (stretch row) | extracted core |
+| output DC error after trim | normal mode at the search's code, 5 seeds a corner | 0.07 | 0.44 | 0.52 | mV | at most 1.5 | extracted core |
+| search residual | settle state, 5 seeds a corner | 0.003 | 0.39 | 0.46 | mV | | extracted core |
+| output 1, 10 and 100 ms after the search | worst of the three, 5 seeds a corner | 0.09 | 0.21 | 1.42 | mV | at most 1.5 | extracted core |
+| input offset left by the best code | 8 seeds a corner | 0.003 | | 0.43 | mV | at most 1.0 | extracted core |
+| input offset before trim | code 16, 5 seeds a corner | 0.08 | 0.39 | 0.87 | mV | reported | extracted core |
+| gain after the channel's own search | logic in d_cosim | 39.91 | 39.96 | 39.96 | dB | 39 to 40.5 | extracted core |
 | cycles from reset release to the final code | | 20 | 20 | 20 | cycles | exactly 20 | extracted core |
 | phase margin, normal mode | 2 pF load | 85.6 | 85.6 | 85.8 | deg | at least 60 | extracted core |
 | phase margin, settle follower | | 65.7 | 71.4 | 72.6 | deg | at least 60 | extracted core |
+| return after a 20 mV differential electrode step | within 1.5 mV, 3 seeds a corner | 2.4 | | 9.7 | s | at most 10 | extracted core |
 | latch decisions at +-1 mV | input common mode 0.25 to 0.5 V and after a rail | 0 | 0 | 0 | errors | none | schematic latch |
-| pseudo-resistor over off-switch conductance | fast | | | 15.5 | x | at least 10 | schematic feedback block |
-| untrimmed leakage error at out | fast, 8 seeds | 0.008 | | 0.17 | mV | at most 0.2 | schematic feedback block |
-| DC shift under a continuous 2 mV pp tone | worst of 10 Hz and 100 Hz | 0.071 | 0.071 | 0.32 | mV | at most 0.5 | schematic feedback block |
-| DC shift of the closed channel under the same tone | 100 Hz, fast, no mismatch, 12.5 us step | | | 0.92 | mV | at most 0.5, not met | extracted core, recorded run (`doc/failures/rectified-shift.md`) |
+| feedback pseudo-resistor | small signal, out at vcm | 2.53 | 3.17 | 4.54 | TOhm | | schematic feedback block |
+| pseudo-resistor over off-switch conductance | | 21.6 | 69.0 | 93.9 | x | at least 10 | schematic feedback block |
+| untrimmed leakage error at out | fast, 8 seeds | 0.0007 | | 0.019 | mV | at most 0.2 | schematic feedback block |
+| DC shift under a continuous 2 mV pp tone | worst of 10 Hz and 100 Hz, no mismatch, xm and out on vcm | 0.067 | 0.15 | 0.19 | mV | at most 0.5 | schematic feedback block |
+| the same, with the search's residual of 0.8 mV or a mismatch seed | | 0.24 | 0.53 | 0.68 | mV | at most 0.5, not met | schematic feedback block (`doc/failures/tap-drive-mismatch.md`) |
 | open-loop DC gain of the core | bench bias, 2 pF | 88.0 | 91.1 | 91.1 | dB | at least 75 | extracted core (`signoff/core.toml`) |
-| model against transistors | output error after trim, 3 seeds a corner | 0 | 0 | 0 | mV | at most 0.5 | model and extracted core |
+| model against transistors | normal-mode output after trim, 3 seeds a corner | 0.002 | | 0.093 | mV | at most 0.5 | model and extracted core |
 | search logic, self-checking bench | 1032 cases | | 0 | | failures | none | RTL in Icarus |
 | search logic, unknown outputs after reset | 10 reset points | | 0 | | outputs | none | RTL in Icarus |
 | search logic, routing violations | stock OpenROAD flow | | 0 | | | none | routed block |
 | search logic, worst slack | 5% derate, at the fast and the slow library corner | 0.19 | | 0.46 | ns | at least 0 | routed block |
 
-The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best passives, ff at 1.08 V and 70 C, ff with the worst passives) were run once without mismatch (`make crossings`, `doc/runs/crossings.txt`). Every row holds there, and the worst figures are 18.1 kHz of f_high, 4.06 uVrms of noise and 0.32 % THD at ss and 70 C, and 61.3 degrees for the settle follower at ss with the best passives.
+The crossings of the ranges (`make crossings`, `doc/runs/crossings.txt`) were run with the earlier feedback block, whose pseudo-resistors had no set conductance, and have not been run again since.
 
 ## Curves
 
