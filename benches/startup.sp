@@ -109,12 +109,10 @@ let out_1ms_mv = (out_1ms - vcm_dc) * 1000
 let out_10ms_mv = (out_10ms - vcm_dc) * 1000
 let out_100ms_mv = (out_100ms - vcm_dc) * 1000
 print out_1ms_mv out_10ms_mv out_100ms_mv
-let after_search = vector(3)
-let after_search[0] = out_1ms_mv
-let after_search[1] = out_10ms_mv
-let after_search[2] = out_100ms_mv
-let dc_after_search_mv = vecmax(abs(after_search))
-print dc_after_search_mv
+let after_1ms_mv = abs(out_1ms_mv)
+let after_10ms_mv = abs(out_10ms_mv)
+let after_100ms_mv = abs(out_100ms_mv)
+print after_1ms_mv after_10ms_mv after_100ms_mv
 let tone_from = t_tone + 1 / ftone
 let tone_to = t_tone + 4 / ftone
 meas tran out_pp pp v(out) from=$&tone_from to=$&tone_to

@@ -220,8 +220,8 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - The output right after the search carries the switches' charge and had no limit.
      - Blocks a budget
      - A row of its own.
-     - ``dc_after_search`` row, the largest of |out - vcm| at 1, 10 and 100 ms after the
-       search, every corner and five seeds.
+     - ``dc_after_search``, ``dc_after_search_10ms`` and ``dc_after_search_100ms`` rows,
+       |out - vcm| at 1, 10 and 100 ms after the search, every corner and five seeds.
    * - R26
      - model_agreement compared two settle-state readings and read zero whenever both searches
        ended on one code. Gain and band were typed in from an earlier run.

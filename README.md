@@ -34,7 +34,7 @@ The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (
 | input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 3.62 | 3.44 | 3.97 | extracted core | met |
 | DC error after trim, normal mode (`startup`, 5 seeds) | at most 1.5 mV | 0.44 | 0.38 | 0.52 | extracted core | met |
 | search residual, settle state (`startup`, 5 seeds) | printed | 0.39 | 0.37 | 0.46 | extracted core | |
-| out - vcm 1, 10 and 100 ms after the search (`startup`, 5 seeds, own row) | at most 1.5 mV | 0.47 | 0.35 | 1.42 | extracted core | met |
+| out - vcm 1, 10 and 100 ms after the search (`startup`, 5 seeds, own rows, worst of the three) | at most 1.5 mV | 0.47 | 0.35 | 1.42 | extracted core | met |
 | trim reach (`trim`, 8 seeds) | at most 1.0 mV | 0.38 | 0.36 | 0.43 | extracted core | met |
 | THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.11 | 0.075 | 0.28 | extracted core | met |
 | supply current (`supply`) | at most 12 uA | 8.15 | | | extracted core | met |
