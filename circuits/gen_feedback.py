@@ -17,7 +17,7 @@ HEADER = """\
 * replica does, at any corner. Its source and drain see the shifter's drop only from the
 * tap, so conduction stays odd in the element's own voltage.
 .subckt feedback_prelement a b tap gate_bias cas_bias vdd vss
-xm1 a gate b tap sg13_hv_nmos w=0.5u l=50u        $ long, so it still needs 40 mV of Vgs at ff 70 C
+xm1 a gate b tap sg13_hv_nmos w=0.5u l=50u        $ long, so it still needs about 50 mV of Vgs at ff 70 C
 xshift gate gate tap tap sg13_hv_nmos w=20u l=1u  $ about 50 pA, gate follows the tap to tens of kHz
 xsrc src gate_bias vdd vdd sg13_hv_pmos w=2u l=20u $ thick oxide, a thin one leaks more than 50 pA at ff
 xcas gate cas_bias src vdd sg13_hv_pmos w=2u l=1u  $ thick oxide, a thin gate's leak follows the swing
