@@ -63,7 +63,9 @@ Right after the search the switches' charge holds out away from vcm. At fast it 
 
 A 20 mV differential step on the electrodes drives out to the rail. It returns with R Cf of the feedback pseudo-resistor, and the step left on xp decays with R_in (Cin + Cf), tens of seconds, so a mismatch between the input and feedback pseudo-resistors leaves a slow tail of (1 - R_f/R_in) times it. At slow seed 1 out took 9.7 s to come back within 1.5 mV, close to the 10 s of the row, and the figure carries about 0.2 s of numerical noise between time steps.
 
-The rectify bench (design review R12, R17 and R22) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. Without mismatch and with xm and out on vcm it meets the 0.5 mV at every corner. With the search's residual on xm and out, or with a mismatch draw, it does not (`rectify_seeds` below). The crossings of the ranges (`make crossings`, `doc/runs/crossings.txt`) were run with the earlier feedback block and have not been run again with the pseudo-resistor of set conductance.
+The rectify bench (design review R12, R17 and R22) drives out on the feedback block alone, holds xp and xm, and solves the rectified current against the pseudo-resistor's conductance under the swing. Without mismatch and with xm and out on vcm it meets the 0.5 mV at every corner. With the search's residual on xm and out, or with a mismatch draw, it does not (`rectify_seeds` below).
+
+The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best passives, ff at 1.08 V and 70 C, ff with the worst passives) were run again with the pseudo-resistor of set conductance, each bench once without mismatch (`make crossings`, `doc/runs/crossings.txt`). Every row is met at every crossing. The worst figures there are 18.1 kHz of f_high, 4.10 uVrms of noise (over the 4.0 uVrms budget, under the 5 uVrms limit) and 0.32 % THD at ss and 70 C, f_low from 0.15 Hz at ss and 70 C to 0.33 Hz at ff, 1.08 V and 70 C, 8.39 uA with ff and the worst passives, and 61.2 degrees for the settle follower at ss with the best passives.
 
 ## Model, search logic and flow
 

@@ -92,7 +92,7 @@ Min and max are over the slow, typical and fast corners, and over the seeds wher
 | search logic, routing violations | stock OpenROAD flow | | 0 | | | none | routed block |
 | search logic, worst slack | 5% derate, at the fast and the slow library corner | 0.19 | | 0.46 | ns | at least 0 | routed block |
 
-The crossings of the ranges (`make crossings`, `doc/runs/crossings.txt`) were run with the earlier feedback block, whose pseudo-resistors had no set conductance, and have not been run again since.
+The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best passives, ff at 1.08 V and 70 C, ff with the worst passives) were run once without mismatch (`make crossings`, `doc/runs/crossings.txt`). Every row holds there, and the worst figures are 18.1 kHz of f_high, 4.10 uVrms of noise and 0.32 % THD at ss and 70 C, and 61.2 degrees for the settle follower at ss with the best passives.
 
 ## Curves
 
