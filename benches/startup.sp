@@ -67,11 +67,6 @@ rc0 c0_drv c0 1k
 xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp channel
 cload out 0 2p
 .include benches/op_release.inc
-
-* Newton starts every operating point from the level that the switches hold in the search.
-* Without it the released normal-mode point failed at its first, aided step at slow in one
-* of five seeds.
-.nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38
 ccmp cmp 0 10f
 
 .control
@@ -152,7 +147,7 @@ alterparam c1_par = $chosen1
 alterparam c0_par = $chosen0
 alterparam settle_par = 0
 reset
-dc vrelease 9 30 0.5
+dc vrelease 6 30 0.5
 let last = length(v(out)) - 1
 let dc_error_mv = abs(v(out)[last] - v(vcm)[last]) * 1000
 print dc_error_mv

@@ -14,7 +14,7 @@ xdut out vcm stand_in
 .control
 set num_threads=1
 option gmin=1e-18
-dc vrelease 9 30 0.5
+dc vrelease 6 30 0.5
 let last = length(v(out)) - 1
 let aided_xm_mv = 1000 * (v(xdut.xm)[0] - v(out)[0])
 let free_xm_mv = 1000 * (v(xdut.xm)[last] - v(out)[last])
