@@ -32,9 +32,9 @@ The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (
 | f_low floor (`ac`, own row) | at least 0.1 Hz | 0.25 | 0.16 | 0.35 | extracted core | met |
 | f_high (`ac`) | at least 1 kHz | 21.8 kHz | 22.7 kHz | 19.4 kHz | extracted core | met |
 | input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 3.62 | 3.44 | 3.97 | extracted core | met |
-| DC error after trim, normal mode (`startup`, 5 seeds) | at most 1.5 mV | 0.44 | 0.38 | 0.52 | extracted core | met |
+| DC error after trim, normal mode (`startup`, 5 seeds) | at most 1.5 mV | 0.37 | 0.41 | 0.63 | extracted core | met |
 | search residual, settle state (`startup`, 5 seeds) | printed | 0.39 | 0.37 | 0.46 | extracted core | |
-| out - vcm 1, 10 and 100 ms after the search (`startup`, 5 seeds, own rows, worst of the three) | at most 1.5 mV | 0.47 | 0.35 | 1.42 | extracted core | met |
+| out - vcm 1, 10 and 100 ms after the search (`startup`, 5 seeds, own rows, worst of the three) | at most 1.5 mV | 0.47 | 0.35 | 1.43 | extracted core | met |
 | trim reach (`trim`, 8 seeds) | at most 1.0 mV | 0.38 | 0.36 | 0.43 | extracted core | met |
 | THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.11 | 0.075 | 0.28 | extracted core | met |
 | supply current (`supply`) | at most 12 uA | 8.15 | | | extracted core | met |
@@ -53,13 +53,13 @@ The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (
 | DC shift under a 2 mV pp tone (`rectify`, no mismatch, xm and out on vcm) | at most 0.5 mV | 0.15 | 0.19 | 0.067 | schematic feedback block | met |
 | open-loop DC gain of the core (`core_gain`, `signoff/core.toml`) | at least 75 dB | 91.1 | 88.1 | 88.0 | extracted core | met |
 
-The figures come from `signoff run signoff/orpecgamp.toml` in the working tree, except those of the startup bench (DC error, residual, the output after the search, offset before trim), which come from the clean-clone CI run described below, because the release of the normal-mode point changed after that run. The open-loop gain of the core comes from `signoff run signoff/core.toml`. The working-tree run took 35 minutes for the channel's rows and 12 for its three planted faults, all caught, on a machine that ran the two closed-channel runs of `make rectify-long` beside it. "Extracted core" means the channel bench ran with the drawn core extracted by Magic (capacitance only). `circuits/channel.spice` keeps its estimated wire loads for the wiring outside the drawn core (xp and xm from the capacitor array to the pair, out and vcm).
+The figures come from `signoff run signoff/orpecgamp.toml` in the working tree, except those of the startup bench (DC error, residual, the output after the search, offset before trim), which come from the clean-clone CI run described below, because the release of the normal-mode point changed after that run. The open-loop gain of the core comes from `signoff run signoff/core.toml`. The working-tree run took 35 minutes for the channel's rows and 12 for its three planted faults, all caught, on a machine that ran the two closed-channel runs of `make rectify-long` beside it. The clean-clone `.ci/run` (empty HOME) took 45 minutes on that machine, 33 for the channel's rows and 11 for its faults, and both configurations ended in SIGNOFF PASS. Without the two long runs beside it, its 209 minutes of CPU come to about 30 minutes on eight cores. "Extracted core" means the channel bench ran with the drawn core extracted by Magic (capacitance only). `circuits/channel.spice` keeps its estimated wire loads for the wiring outside the drawn core (xp and xm from the capacitor array to the pair, out and vcm).
 
 The DC error is read where the chip uses the channel: at the operating point of normal mode with the code that the search chose. Newton does not always find that point from scratch under mismatch (slow seed 2 failed), so the startup bench releases it (`benches/op_release.inc`). A dc sweep walks a conductance from xm to out, from xp to vcm and from out to vcm from 1 uS down to 1e-30 S, each point starting from the one before, and the last point is read. `tests/scripts/test_op_release.py` checks on teraohm nodes with known currents that the last point is the free one to 1 uV. At ngspice's default tolerances the point moves by up to 0.17 mV with the path Newton takes (0.15 against 0.31 mV at slow seed 2, 0.53 against 0.63 mV at fast seed 3, with a nodeset and with the release), which is small against the 1.5 mV limit. A tighter abstol made the first point of the release fail at every corner. The search's residual, read in the settle state where out - vcm is the OTA's offset at that code, is printed beside it. The search centres that residual. One extra DAC unit goes to the left load while run is low, which moves every decision by half a step, so the residual is at most half a step plus mismatch. The code chosen without mismatch is 10000 at typical and 01111 at slow and fast, and the trim step is 0.80 mV at the input at typical.
 
 The small-signal benches (ac, noise, cmrr, loop) still take their operating point with a 1e24 H inductor from xm to out and from xp to vcm (`benches/op_aids.inc`), which puts xm at out and xp at vcm at DC. Without them the ac, noise and loop benches converged at every corner without mismatch, but three of the five cmrr seeds did not. The transient benches (thd, supply, recovery) start in the settle state and enter normal mode after 20 to 50 us, as the channel does after its search.
 
-Right after the search the switches' charge holds out away from vcm. At fast it reads 1.37 mV 1 ms into normal mode without mismatch and up to 1.42 mV over the seeds, against 0.46 mV in the settle state, and it relaxes with the pseudo-resistors' time constants, which is why it has a row of its own.
+Right after the search the switches' charge holds out away from vcm. At fast it reads 1.37 mV 1 ms into normal mode without mismatch and up to 1.43 mV over the seeds, against 0.46 mV in the settle state, and it relaxes with the pseudo-resistors' time constants, which is why it has a row of its own.
 
 A 20 mV differential step on the electrodes drives out to the rail. It returns with R Cf of the feedback pseudo-resistor, and the step left on xp decays with R_in (Cin + Cf), tens of seconds, so a mismatch between the input and feedback pseudo-resistors leaves a slow tail of (1 - R_f/R_in) times it. At slow seed 1 out took 9.7 s to come back within 1.5 mV, close to the 10 s of the row, and the figure carries about 0.2 s of numerical noise between time steps.
 
@@ -133,6 +133,6 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 Every row of the specification is built and has a bench, and every binding row is met at every corner and seed that it names, so `signoff/pending` lists no row of the specification. Two findings stand in `signoff/pending` under the project's own keys, and the channel is not ready for release while they do:
 
 - `rectify_seeds`: the rectify bench meets the 0.5 mV only without mismatch and with xm and out on vcm. With the search's residual budget of 0.8 mV on xm and out it reads 0.37 and 0.24 mV at fast (-0.8 and +0.8 mV), 0.53 mV at typical and 0.64 mV at slow, and two mismatch seeds at fast read 0.37 and 0.68 mV. The tap string's bottom on vcm accounts for the residual's share, which an ideal buffer of xm at the bottom removes. The mismatch draws come mostly from the elements, shifters and string themselves, because they make the chain's conduction uneven along its length, so the wells leave their midpoints in phase with the swing (0.25 and 0.48 mV with ideal buffers at both ends of the string). The tap drive that removes both is not built yet (`doc/failures/tap-drive-mismatch.md`, design review R22 and R30).
-- `rectify_long`: the closed channel under a continuous 2 mV 100 Hz tone at a 12.5 us step, at fast over 3.5 s and at slow over 5 s (`make rectify-long`). With the earlier feedback block it settled 0.92 mV away at fast.
+- `rectify_long`: the closed channel under a continuous 2 mV 100 Hz tone at a 12.5 us step, without mismatch (`make rectify-long`). At slow over 5 s the shift against a run without the tone read -1.50, -0.49, -0.05, -0.05, +0.09, +0.32 and +0.23 mV at 0.71 to 4.99 s, so it ends under the 0.5 mV but has not settled to better than about 0.2 mV. The run at fast over 3.5 s had not finished when this was written, so `doc/runs/rectify_long.txt` still holds the earlier feedback block's run (0.92 mV at fast).
 
 The kit's KLayout deck misses some wide-metal spacing errors (`kit_deck_wide_metal`, a 'tool:' row), and the project's own rule script stands in for it. The notes in `doc/failures/` record what was tried.

@@ -58,7 +58,7 @@ The slow corner is ss, 1.08 V, 0 C with the worst passives, and the fast corner 
 
 ## Results
 
-Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch. "Extracted core" means the channel ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. Unless the row says otherwise, the figures come from `signoff run signoff/orpecgamp.toml` in the working tree (see the README's Results for the one startup seed that was run again).
+Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch. "Extracted core" means the channel ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. Unless the row says otherwise, the figures come from `signoff run signoff/orpecgamp.toml` in the working tree, and those of the startup bench from the clean-clone CI run (see the README's Results).
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
@@ -69,9 +69,9 @@ Min and max are over the slow, typical and fast corners, and over the seeds wher
 | THD | 2 mV pp at 10 Hz | 0.075 | 0.11 | 0.28 | % | at most 1 | extracted core |
 | supply current | 1.2 V, 27 C, from a transient | | 8.15 | | uA | at most 12 | extracted core |
 | CMRR | 50 Hz, 5 seeds at typical | 88.9 | | 92.3 | dB | at least 70 (stretch row) | extracted core |
-| output DC error after trim | normal mode at the search's code, 5 seeds a corner | 0.07 | 0.44 | 0.52 | mV | at most 1.5 | extracted core |
+| output DC error after trim | normal mode at the search's code, 5 seeds a corner | 0.02 | 0.37 | 0.63 | mV | at most 1.5 | extracted core |
 | search residual | settle state, 5 seeds a corner | 0.003 | 0.39 | 0.46 | mV | | extracted core |
-| output 1, 10 and 100 ms after the search | worst of the three, 5 seeds a corner | 0.09 | 0.21 | 1.42 | mV | at most 1.5 | extracted core |
+| output 1, 10 and 100 ms after the search | 5 seeds a corner | 0.01 | 0.21 | 1.43 | mV | at most 1.5 | extracted core |
 | input offset left by the best code | 8 seeds a corner | 0.003 | | 0.43 | mV | at most 1.0 | extracted core |
 | input offset before trim | code 16, 5 seeds a corner | 0.08 | 0.39 | 0.87 | mV | reported | extracted core |
 | gain after the channel's own search | logic in d_cosim | 39.91 | 39.96 | 39.96 | dB | 39 to 40.5 | extracted core |
@@ -85,6 +85,7 @@ Min and max are over the slow, typical and fast corners, and over the seeds wher
 | untrimmed leakage error at out | fast, 8 seeds | 0.0007 | | 0.019 | mV | at most 0.2 | schematic feedback block |
 | DC shift under a continuous 2 mV pp tone | worst of 10 Hz and 100 Hz, no mismatch, xm and out on vcm | 0.067 | 0.15 | 0.19 | mV | at most 0.5 | schematic feedback block |
 | the same, with the search's residual of 0.8 mV or a mismatch seed | | 0.24 | 0.53 | 0.68 | mV | at most 0.5, not met | schematic feedback block (`doc/failures/tap-drive-mismatch.md`) |
+| DC shift of the closed channel under the same tone | 100 Hz, slow, no mismatch, 12.5 us step, at 5 s | | | 0.23 | mV | at most 0.5, not settled | extracted core, recorded run (`make rectify-long`) |
 | open-loop DC gain of the core | bench bias, 2 pF | 88.0 | 91.1 | 91.1 | dB | at least 75 | extracted core (`signoff/core.toml`) |
 | model against transistors | normal-mode output after trim, 3 seeds a corner | 0.002 | | 0.093 | mV | at most 0.5 | model and extracted core |
 | search logic, self-checking bench | 1032 cases | | 0 | | failures | none | RTL in Icarus |
