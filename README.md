@@ -53,7 +53,7 @@ The core (OTA and trim DAC) is drawn in Magic from the kit's device generators (
 | DC shift under a 2 mV pp tone (`rectify`, no mismatch, xm and out on vcm) | at most 0.5 mV | 0.15 | 0.19 | 0.067 | schematic feedback block | met |
 | open-loop DC gain of the core (`core_gain`, `signoff/core.toml`) | at least 75 dB | 91.1 | 88.1 | 88.0 | extracted core | met |
 
-The figures come from `signoff run signoff/orpecgamp.toml` in the working tree, except those of the startup bench (DC error, residual, the output after the search, offset before trim), which come from the clean-clone CI run described below, because the release of the normal-mode point changed after that run. The open-loop gain of the core comes from `signoff run signoff/core.toml`. The working-tree run took 35 minutes for the channel's rows and 12 for its three planted faults, all caught, on a machine that ran the two closed-channel runs of `make rectify-long` beside it. The clean-clone `.ci/run` (empty HOME) took 45 minutes on that machine, 33 for the channel's rows and 11 for its faults, and both configurations ended in SIGNOFF PASS. Without the two long runs beside it, its 209 minutes of CPU come to about 30 minutes on eight cores. "Extracted core" means the channel bench ran with the drawn core extracted by Magic (capacitance only). `circuits/channel.spice` keeps its estimated wire loads for the wiring outside the drawn core (xp and xm from the capacitor array to the pair, out and vcm).
+The figures come from `signoff run signoff/orpecgamp.toml` in the working tree, except those of the startup bench (DC error, residual, the output after the search, offset before trim), which come from the clean-clone CI run described below, because the release of the normal-mode point changed after that run. The open-loop gain of the core comes from `signoff run signoff/core.toml`. The working-tree run took 35 minutes for the channel's rows and 12 for its three planted faults, all caught, on a machine that ran the two closed-channel runs of `make rectify-long` beside it. The clean-clone `.ci/run` (empty HOME) took 45 minutes on that machine, 33 for the channel's rows and 11 for its faults, and both configurations ended in SIGNOFF PASS. Its 209 minutes of CPU put it near 30 minutes on eight cores without the long runs beside it, an estimate that was not run. "Extracted core" means the channel bench ran with the drawn core extracted by Magic (capacitance only). `circuits/channel.spice` keeps its estimated wire loads for the wiring outside the drawn core (xp and xm from the capacitor array to the pair, out and vcm).
 
 The DC error is read where the chip uses the channel: at the operating point of normal mode with the code that the search chose. Newton does not always find that point from scratch under mismatch (slow seed 2 failed), so the startup bench releases it (`benches/op_release.inc`). A dc sweep walks a conductance from xm to out, from xp to vcm and from out to vcm from 1 uS down to 1e-30 S, each point starting from the one before, and the last point is read. `tests/scripts/test_op_release.py` checks on teraohm nodes with known currents that the last point is the free one to 1 uV. At ngspice's default tolerances the point moves by up to 0.17 mV with the path Newton takes (0.15 against 0.31 mV at slow seed 2, 0.53 against 0.63 mV at fast seed 3, with a nodeset and with the release), which is small against the 1.5 mV limit. A tighter abstol made the first point of the release fail at every corner. The search's residual, read in the settle state where out - vcm is the OTA's offset at that code, is printed beside it. The search centres that residual. One extra DAC unit goes to the left load while run is low, which moves every decision by half a step, so the residual is at most half a step plus mismatch. The code chosen without mismatch is 10000 at typical and 01111 at slow and fast, and the trim step is 0.80 mV at the input at typical.
 
