@@ -133,6 +133,6 @@ The project needs these tools, all present on the chip machine image: ngspice 45
 Every row of the specification is built and has a bench, and every binding row is met at every corner and seed that it names, so `signoff/pending` lists no row of the specification. Two findings stand in `signoff/pending` under the project's own keys, and the channel is not ready for release while they do:
 
 - `rectify_seeds`: the rectify bench meets the 0.5 mV only without mismatch and with xm and out on vcm. With the search's residual budget of 0.8 mV on xm and out it reads 0.37 and 0.24 mV at fast (-0.8 and +0.8 mV), 0.53 mV at typical and 0.64 mV at slow, and two mismatch seeds at fast read 0.37 and 0.68 mV. The tap string's bottom on vcm accounts for the residual's share, which an ideal buffer of xm at the bottom removes. The mismatch draws come mostly from the elements, shifters and string themselves, because they make the chain's conduction uneven along its length, so the wells leave their midpoints in phase with the swing (0.25 and 0.48 mV with ideal buffers at both ends of the string). The tap drive that removes both is not built yet (`doc/failures/tap-drive-mismatch.md`, design review R22 and R30).
-- `rectify_long`: the closed channel under a continuous 2 mV 100 Hz tone at a 12.5 us step, without mismatch (`make rectify-long`). At slow over 5 s the shift against a run without the tone read -1.50, -0.49, -0.05, -0.05, +0.09, +0.32 and +0.23 mV at 0.71 to 4.99 s, so it ends under the 0.5 mV but has not settled to better than about 0.2 mV. The run at fast over 3.5 s had not finished when this was written, so `doc/runs/rectify_long.txt` still holds the earlier feedback block's run (0.92 mV at fast).
+- `rectify_long`: the closed channel under a continuous 2 mV 100 Hz tone at a 12.5 us step, without mismatch (`make rectify-long`). At slow over 5 s the shift against a run without the tone read -1.50, -0.49, -0.05, -0.05, +0.09, +0.32 and +0.23 mV at 0.71 to 4.99 s, so it ends under the 0.5 mV but has not settled to better than about 0.2 mV. The run at fast over 3.5 s reached the bench's 180-minute time-out in its second transient (the run without the tone) after 9761 s of CPU and gave no figure, and `doc/runs/rectify_long.txt` records the pair as failed. With the earlier feedback block the closed channel read 0.92 mV at fast.
 
 The kit's KLayout deck misses some wide-metal spacing errors (`kit_deck_wide_metal`, a 'tool:' row), and the project's own rule script stands in for it. The notes in `doc/failures/` record what was tried.
