@@ -1,19 +1,26 @@
-# Core layout: Magic from the kit's device generators, then a picture from KLayout
+# Drawn blocks: one Magic script a block in layout/, then pictures from KLayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_WORK := build/layout
+LAYOUT_BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_GDS := $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_WORK)/$(block).gds)
 
 .PHONY: layout layout-picture
 
-layout: $(LAYOUT_WORK)/core.gds
+layout: $(LAYOUT_GDS)
 
-$(LAYOUT_WORK)/core.gds: layout/core.tcl
-	mkdir -p $(LAYOUT_WORK)
+# One work folder a block, so blocks can be drawn in parallel. Each script writes
+# BLOCK.gds into its folder.
+$(LAYOUT_WORK)/%.gds: layout/%.tcl
+	mkdir -p $(LAYOUT_WORK)/$*
 	rm -f $@
-	cd $(LAYOUT_WORK) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) > magic.log 2>&1 < /dev/null
+	cd $(LAYOUT_WORK)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
 	@# Magic reports a script error and still exits with 0
-	@! grep -B2 -A2 "^Error" $(LAYOUT_WORK)/magic.log
+	@! grep -B2 -A2 "^Error" $(LAYOUT_WORK)/$*/magic.log
+	mv $(LAYOUT_WORK)/$*/$*.gds $@
 	test -s $@
 
-# Picture for the documents, committed
-layout-picture: $(LAYOUT_WORK)/core.gds
-	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_WORK)/core.gds -rd png=doc/core_layout.png -rd width=1400
+# Pictures for the documents, committed
+layout-picture: $(LAYOUT_GDS)
+	for block in $(LAYOUT_BLOCKS); do \
+		klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_WORK)/$$block.gds \
+			-rd png=doc/$${block}_layout.png -rd width=1400 || exit 1; done

@@ -1,8 +1,8 @@
-# Project's own measure of LU.b and wide-metal spacing on the drawn core
+# Project's own measure of LU.b and wide-metal spacing on every drawn block
 PYTHON_EXE ?= /opt/eda/bin/python
-CORE_GDS := build/layout/core.gds
 
 .PHONY: rules
 
-rules: $(CORE_GDS)
-	$(PYTHON_EXE) layout/rules.py $(CORE_GDS)
+rules: $(LAYOUT_GDS)
+	@for gds in $(LAYOUT_GDS); do \
+		echo "rules.py $$gds"; $(PYTHON_EXE) layout/rules.py $$gds || exit 1; done
