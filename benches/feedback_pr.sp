@@ -38,11 +38,14 @@ vpr_t1 pr_t1 0 dc {vcm_level} ac 0.125
 vpr_t3 pr_t3 0 dc {vcm_level} ac 0.375
 vpr_t5 pr_t5 0 dc {vcm_level} ac 0.625
 vpr_t7 pr_t7 0 dc {vcm_level} ac 0.875
-xpr pr_a pr_b pr_t1 pr_t3 pr_t5 pr_t7 gate_bias cas_bias vdd vss feedback_pseudores
+vpr_h2 pr_h2 0 dc {vcm_level} ac 0.25
+vpr_h4 pr_h4 0 dc {vcm_level} ac 0.5
+vpr_h6 pr_h6 0 dc {vcm_level} ac 0.75
+xpr pr_a pr_b pr_t1 pr_t3 pr_t5 pr_t7 pr_h2 pr_h4 pr_h6 gate_bias cas_bias vdd vss feedback_pseudores
 
 * input pseudo-resistor alone
 vin_a in_a 0 dc {vcm_level} ac 1
-xprin in_a vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
+xprin in_a vcm vcm vcm vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
 
 * S_m alone, off, with its body on the far side, held at vcm as the T holds it
 vsw_a sw_a 0 dc {vcm_level} ac 1

@@ -25,11 +25,19 @@ xwell tap tap vss isolbox l=52u w=24u             $ element, shifter and a tie
 .ends feedback_prelement
 
 * Four elements in series, each with its well on its own midpoint tap
-.subckt feedback_pseudores a b tap1 tap3 tap5 tap7 gate_bias cas_bias vdd vss
+* Each inner node sits on 0.5 pF to the point of the tap string at its own fraction of the
+* swing. Above about 0.5 Hz the capacitors then divide the swing along the chain, and not
+* the elements' conductances, which differ by several percent with mismatch. An uneven
+* division puts the wells off their midpoints in phase with the swing, and the chain
+* rectifies. MINUS goes on the inner nodes, as on xp and xm.
+.subckt feedback_pseudores a b tap1 tap3 tap5 tap7 hold2 hold4 hold6 gate_bias cas_bias vdd vss
 xe1 a n1 tap1 gate_bias cas_bias vdd vss feedback_prelement
 xe2 n1 n2 tap3 gate_bias cas_bias vdd vss feedback_prelement
 xe3 n2 n3 tap5 gate_bias cas_bias vdd vss feedback_prelement
 xe4 n3 b tap7 gate_bias cas_bias vdd vss feedback_prelement
+xhold1 hold2 n1 cap_cmim w=18u l=18u
+xhold2 hold4 n2 cap_cmim w=18u l=18u
+xhold3 hold6 n3 cap_cmim w=18u l=18u
 .ends feedback_pseudores
 
 * replica servo for the pseudo-resistors' gates
@@ -81,7 +89,7 @@ xcc out x2 cap_cmim w=36u l=36u                   $ 2 pF, unity gain near 70 kHz
 * tap string, eight equal segments from the follower to vcm
 * It copies fb's swing onto the taps at any frequency. A pseudo-resistor divider can't,
 * because its resistance spreads a thousandfold over the corners.
-.subckt feedback_taps fb vcm tap1 tap3 tap5 tap7 ib vdd vss
+.subckt feedback_taps fb vcm tap1 s2 tap3 s4 tap5 s6 tap7 ib vdd vss
 xfollow fb top ib vdd vss feedback_follower
 xr1 vcm tap1 vss rhigh w=0.5u l=170u              $ 500 kOhm, 25 nA at 0.1 V across the string
 xr2 tap1 s2 vss rhigh w=0.5u l=170u
@@ -183,11 +191,11 @@ xc_load6 vcm load cap_cmim w=40u l=40u
 
 * pseudo-resistors
 xprctl ib_pr gate_bias cas_bias vdd vss feedback_prctl
-xpr_p xp vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
-xpr_m xm fb tap1 tap3 tap5 tap7 gate_bias cas_bias vdd vss feedback_pseudores
+xpr_p xp vcm vcm vcm vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
+xpr_m xm fb tap1 tap3 tap5 tap7 hold2 hold4 hold6 gate_bias cas_bias vdd vss feedback_pseudores
 
-* wells and gates of the feedback pseudo-resistor, at the midpoints of its four elements
-xtaps fb vcm tap1 tap3 tap5 tap7 ib_fb vdd vss feedback_taps
+* wells, gates and inner-node holds of the feedback pseudo-resistor
+xtaps fb vcm tap1 hold2 tap3 hold4 tap5 hold6 tap7 ib_fb vdd vss feedback_taps
 
 * feedback capacitors
 * MINUS goes on xp and xm. The model puts 55 mOhm in series at PLUS, and beside a teraohm
