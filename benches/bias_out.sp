@@ -22,7 +22,7 @@ vpr pr_load ib_pr 0
 xtail tail_load tail_load vdd vdd sg13_lv_pmos w=10u l=2u
 
 * cascode bias diode T17
-xcasc casc_load casc_load vdd vdd sg13_lv_pmos w=0.5u l=20u
+xcasc casc_load casc_load vdd vdd sg13_lv_pmos w=1u l=20u
 
 * trim DAC reference, 16 diode units
 xdac1 dac_load dac_load vdd vdd sg13_lv_pmos w=1.5u l=12u

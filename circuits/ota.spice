@@ -38,9 +38,9 @@ XT7 n7 p5c vdd vdd sg13_hv_pmos w=156u l=10.4u ng=12    $ as T5
 XT9 out ib_casc n7 vdd sg13_lv_pmos w=10u l=1u ng=1         $ as T5c
 
 * cascode bias
-* Long narrow diodes run at a higher current density than the cascodes. T8 sits 25 to
-* 40 mV above Vdsat at every corner, and the thick-oxide T7 more than 0.25 V.
-XT17 ib_casc ib_casc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1  $ takes ib_casc = 0.3 uA
-XT12 ncas ib_casc vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1     $ copy of ib_casc for the NMOS side
+* Long narrow diodes run at a higher current density than the cascodes. At slow T8 sits
+* 36 to 39 mV above Vdsat and the thick-oxide T7 about 0.16 V.
+XT17 ib_casc ib_casc vdd vdd sg13_lv_pmos w=1u l=20u ng=1    $ 0.3 uA, 1 um wide to leave the bias block's ib_casc output headroom at slow
+XT12 ncas ib_casc vdd vdd sg13_lv_pmos w=1u l=20u ng=1       $ copy of ib_casc for the NMOS side
 XT15 ncas ncas vss vss sg13_hv_nmos w=0.5u l=4.5u ng=1       $ thick oxide, tracks T10
 .ends ota

@@ -57,7 +57,7 @@ set pcas_l 1
 set pcas_units {T5c T9 T9 T5c}
 
 # Cascode bias T17 T12 T15
-set bias_p_w 0.5
+set bias_p_w 1
 set bias_p_l 20
 set bias_n_w 0.5
 set bias_n_l 4.5
