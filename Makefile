@@ -27,7 +27,7 @@ signoff: build layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: build layout own-tests rules signoff
+test: build layout own-tests rules feedback-lvs signoff
 
 clean: logic-clean
 	rm -rf build spec

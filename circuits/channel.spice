@@ -5,8 +5,8 @@ Xcore vdd vss xp xm out ib_tail ib_casc ib_dac run c0 c1 c2 c3 c4 core
 Xfeedback vdd vss inp inn vcm out xp xm run settle rst_out ib_fb ib_pr feedback
 Xlatch vdd vss out vcm strobe cmp latch
 
-* estimated wire loads, not extracted
-* xp and xm run about 100 um from the capacitor array to the pair
+* routes between the blocks, estimated
+* xp and xm run about 100 um from the feedback block to the input pair
 Cw_xp xp vss 10f
 Cw_xm xm vss 10f
 Cw_out out vss 20f

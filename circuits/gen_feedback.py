@@ -21,7 +21,7 @@ xm1 a gate b tap sg13_hv_nmos w=0.5u l=50u        $ long, so it still needs abou
 xshift gate gate tap tap sg13_hv_nmos w=20u l=1u  $ about 50 pA, gate follows the tap to tens of kHz
 xsrc src gate_bias vdd vdd sg13_hv_pmos w=2u l=20u $ thick oxide, a thin one leaks more than 50 pA at ff
 xcas gate cas_bias src vdd sg13_hv_pmos w=2u l=1u  $ thick oxide, a thin gate's leak follows the swing
-xwell tap tap vss isolbox l=52u w=24u             $ element, shifter and a tie
+xwell tap tap vss isolbox l=56u w=24u             $ element, shifter and a tie, as drawn
 .ends feedback_prelement
 
 * Four elements in series, each with its well on its own midpoint tap
@@ -106,7 +106,7 @@ xr8 tap7 top vss rhigh w=0.5u l=170u
 * voltage in normal mode.
 .subckt feedback_inswitch a b gate body vdd vss
 xm1 a gate b body sg13_hv_nmos w=2.5u l=0.45u $ 40 kOhm at ss 0 C, so the whole T stays below the 69 kOhm of a 1.5 um switch
-xiso body vdd vss isolbox l=4u w=5u            $ smallest box around xm1
+xiso body vdd vss isolbox l=6u w=7u            $ smallest box around xm1 and its body tie
 .ends feedback_inswitch
 
 .subckt feedback_inv in out vdd vss

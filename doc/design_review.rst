@@ -119,9 +119,8 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        own well, with gate and well on a tap at its own midpoint, so its conduction is odd and
        its junctions swing an eighth of the output (``doc/failures/rectified-shift.md``).
      - ``rectified_shift`` row (``rectify``, every corner, at most 0.5 mV). Recorded run
-       ``make rectify-long`` (``doc/runs/rectify_long.txt``): the closed channel at fast
-       settles 0.69 mV from its still level (4.78 mV before), above the limit and above the
-       bench's figure, for a reason not found yet; it stands in ``signoff/pending``.
+       ``make rectify-long`` (``doc/runs/rectify_long.txt``) on the closed channel at fast
+       and slow, see R22 and R32.
    * - R13
      - The generator of the feedback netlist sat in another folder than its output.
      - Minor
@@ -198,10 +197,11 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        conductance becomes uneven, and under the swing the wells leave the midpoints in phase
        with the signal.
      - Blocks rectified_shift
-     - Not fixed. An ideal buffer of xm at the string's bottom removes the residual's share
-       (0.067 mV at fast with -0.8 mV of residual, against 0.37 mV), see R30.
-     - The rectify bench with ``--at residual=...`` and the probes in
-       ``doc/failures/tap-drive-mismatch.md``, ``rectify_seeds`` in ``signoff/pending``.
+     - Each inner node of the chain sits on 0.5 pF to the string's point at its own
+       fraction, so above about 0.5 Hz the capacitors divide the swing along the chain and
+       a static offset of the taps changes the conductance without making it rectify
+       (``doc/failures/tap-drive-mismatch.md``).
+     - ``rectified_shift`` row with xm and out held at -0.8 and +0.8 mV of residual.
    * - R23
      - switch_leakage was judged at fast alone, while at slow the model's 1 fS across S_m was
        more than the pseudo-resistor's conductance.
@@ -257,12 +257,11 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
    * - R30
      - Offsets of the tap drive move the wells off their midpoints like the residual of R22.
      - Blocks rectified_shift at mismatch seeds
-     - Not fixed. At fast two seeds read 0.37 and 0.68 mV, and 0.25 and 0.48 mV with ideal
-       buffers at both ends of the string, so the mismatch of the elements, shifters and
-       string adds to the follower's offset. The tap drive must make the chain's conduction
-       even in effect, for example with taps that follow the chain's own midpoints.
-     - Probes in ``doc/failures/tap-drive-mismatch.md``, ``rectify_seeds`` in
-       ``signoff/pending``.
+     - The inner nodes' hold capacitors of R22 set the division of the swing, so the
+       mismatch of the elements, shifters and string no longer moves the wells in phase with
+       it. Buffers of the inner nodes were tried first and left the operating point
+       unsolvable (``doc/failures/tap-drive-mismatch.md``).
+     - ``rectified_shift`` row at two seeds and both signs of residual at every corner.
    * - R31
      - A step on the electrodes leaves a tail of a (1 - R_f/R_in) on out, decaying with the xp
        pole R_in (Cin + Cf), 80 s at 4 TOhm.

@@ -24,3 +24,16 @@ layout-picture: $(LAYOUT_GDS)
 	for block in $(LAYOUT_BLOCKS); do \
 		klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_WORK)/$$block.gds \
 			-rd png=doc/$${block}_layout.png -rd width=1400 || exit 1; done
+
+# Stand-in for signoff's lvs on the feedback block, which reads no isolbox in a schematic:
+# netgen on the drawing script's netlist, Magic's extraction with the drawn isolboxes added
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+
+.PHONY: feedback-lvs
+
+feedback-lvs: $(LAYOUT_WORK)/feedback.gds
+	netgen -batch lvs "$(LAYOUT_WORK)/feedback/feedback_lvs.spice feedback" "circuits/feedback.spice feedback" \
+		$(NETGEN_SETUP) $(LAYOUT_WORK)/feedback/lvs.out > $(LAYOUT_WORK)/feedback/netgen.log 2>&1
+	@grep -q "Circuits match uniquely" $(LAYOUT_WORK)/feedback/lvs.out \
+		|| { echo "feedback layout does not match its schematic"; exit 1; }
+	@echo "feedback: circuits match uniquely"

@@ -16,6 +16,18 @@ The figures are mV, from `signoff sim` of the rectify bench on the schematic fee
 
 An element conducts oddly only while its well sits at its own midpoint and its conductance matches its neighbours'. A static offset between a tap and its element's midpoint changes that element's conductance by exp(e/Ut), so an offset that differs from element to element (the residual on xm with the string's bottom on vcm, or the follower's offset at the top) makes the chain's conductance uneven along its length. Under the swing the chain's inner nodes then leave the taps' fixed 1/8, 3/8, 5/8 and 7/8 points in proportion to the signal, every well is off its midpoint in phase with the swing, and the elements rectify. The residual is removed by the ideal buffer of xm at the string's bottom, as the table shows. The mismatch draws are not: the elements, their shifters and sources, and the rhigh string itself each put such an unevenness into the chain, and the follower's offset adds to it (0.25 and 0.48 mV with ideal buffers against 0.37 and 0.68 mV with the follower).
 
-## Not fixed yet
+## Buffers of the chain's inner nodes
 
-The channel needs a tap drive whose errors are even along the chain in effect: the string's bottom on a buffer of xm, with the top and bottom offsets near 0.1 mV, and taps that follow the chain's own midpoints rather than a fixed ratio (for example a buffer of each inner node), or elements, shifters and string matched several times better by area. The rectified_shift row still reads the nominal draw with xm and out on vcm, where it is met, and the seeds and the residual stand in `signoff/pending` under `rectify_seeds`.
+The first fix tried was a unity buffer on each inner node of the feedback chain and on xm, with each element's tap at the midpoint of the two buffered ends, so that every well would follow its own element's midpoint whatever the conductances. The buffers had thick-oxide PMOS inputs, since a thin-oxide gate draws picoamperes from a teraohm node. Alone, the five buffers found their operating point at every corner. With the chain they did not: at fast and typical dynamic gmin stepping, true gmin stepping and source stepping all failed, the transient operating point stopped with the inner nodes at 0.7 to 1.0 V and the taps 80 to 170 mV above their buffers, and a release of 1 uS from each inner node to xm down to nothing did not help. With the same buffers fed from xm instead of the inner nodes Newton converged at once, so the loop from each inner node through its buffer to the wells and gates of its two elements is what Newton could not solve. The buffers were dropped. They would also have cost about 1.6 uA.
+
+## Fix
+
+Each inner node of both chains sits on 0.5 pF to a fixed point: on the feedback chain to the tap string's 2/8, 4/8 and 6/8 points (the string's nodes between the taps), on the input chain to vcm. An inner node's own capacitance is bootstrapped by its wells and gates, so above f = 1 / (2 pi R C), about 0.5 Hz at fast with R = 0.63 TOhm an element, the capacitors set the division of the swing along the chain and not the elements' conductances. Capacitors match to a fraction of a percent, so the wells stay on their midpoints in phase with the swing. MINUS goes on the inner node: with PLUS there, the model's series resistor beside a teraohm node left the operating point singular, and the rectify bench read a static 148 fA into xm.
+
+| rectify bench, worst of 10 Hz and 100 Hz (mV) | nominal | residual -0.8 mV | seeds 1 and 2 | seeds 1 and 2, residual -0.8 mV |
+|---|---|---|---|---|
+| fast, 0.5 pF holds | 0.043 | 0.043 | 0.043 | |
+| fast, 0.2 pF holds | | | | 0.045 |
+| slow, 0.5 pF holds | | 0.021 | | |
+
+The holds also speed the recovery, because they keep each element at its share of a large step: at slow without mismatch 6.8 s with 0.5 pF and 7.6 s with 0.2 pF. f_low at slow (0.161 Hz) and the pseudo-resistor's resistance at fast (2.53 TOhm) did not move. The figures are from `signoff sim` of the rectify, recovery, ac and feedback_pr benches on the schematic feedback block, one corner a run.
