@@ -41,11 +41,11 @@ vpr_t7 pr_t7 0 dc {vcm_level} ac 0.875
 vpr_h2 pr_h2 0 dc {vcm_level} ac 0.25
 vpr_h4 pr_h4 0 dc {vcm_level} ac 0.5
 vpr_h6 pr_h6 0 dc {vcm_level} ac 0.75
-xpr pr_a pr_b pr_t1 pr_t3 pr_t5 pr_t7 pr_h2 pr_h4 pr_h6 gate_bias cas_bias vdd vss feedback_pseudores
+xpr pr_a pr_b pr_n1 pr_n2 pr_n3 pr_t1 pr_t3 pr_t5 pr_t7 pr_h2 pr_h4 pr_h6 gate_bias cas_bias vdd vss feedback_pseudores
 
 * input pseudo-resistor alone
 vin_a in_a 0 dc {vcm_level} ac 1
-xprin in_a vcm vcm vcm vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
+xprin in_a vcm in_n1 in_n2 in_n3 vcm vcm vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
 
 * S_m alone, off, with its body on the far side, held at vcm as the T holds it
 vsw_a sw_a 0 dc {vcm_level} ac 1

@@ -26,11 +26,11 @@ xwell tap tap vss isolbox l=56u w=24u             $ element, shifter and a tie, 
 
 * Four elements in series, each with its well on its own midpoint tap
 * Each inner node sits on 0.5 pF to the point of the tap string at its own fraction of the
-* swing. Above about 0.5 Hz the capacitors then divide the swing along the chain, and not
-* the elements' conductances, which differ by several percent with mismatch. An uneven
+* swing. Above about 0.5 Hz the capacitors then divide the swing along the chain, and not the
+* elements' conductances, which differ by several percent with mismatch. An uneven
 * division puts the wells off their midpoints in phase with the swing, and the chain
 * rectifies. MINUS goes on the inner nodes, as on xp and xm.
-.subckt feedback_pseudores a b tap1 tap3 tap5 tap7 hold2 hold4 hold6 gate_bias cas_bias vdd vss
+.subckt feedback_pseudores a b n1 n2 n3 tap1 tap3 tap5 tap7 hold2 hold4 hold6 gate_bias cas_bias vdd vss
 xe1 a n1 tap1 gate_bias cas_bias vdd vss feedback_prelement
 xe2 n1 n2 tap3 gate_bias cas_bias vdd vss feedback_prelement
 xe3 n2 n3 tap5 gate_bias cas_bias vdd vss feedback_prelement
@@ -191,8 +191,8 @@ xc_load6 vcm load cap_cmim w=40u l=40u
 
 * pseudo-resistors
 xprctl ib_pr gate_bias cas_bias vdd vss feedback_prctl
-xpr_p xp vcm vcm vcm vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
-xpr_m xm fb tap1 tap3 tap5 tap7 hold2 hold4 hold6 gate_bias cas_bias vdd vss feedback_pseudores
+xpr_p xp vcm pr_p1 pr_p2 pr_p3 vcm vcm vcm vcm vcm vcm vcm gate_bias cas_bias vdd vss feedback_pseudores
+xpr_m xm fb pr_m1 pr_m2 pr_m3 tap1 tap3 tap5 tap7 hold2 hold4 hold6 gate_bias cas_bias vdd vss feedback_pseudores
 
 * wells, gates and inner-node holds of the feedback pseudo-resistor
 xtaps fb vcm tap1 hold2 tap3 hold4 tap5 hold6 tap7 ib_fb vdd vss feedback_taps

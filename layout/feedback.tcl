@@ -473,14 +473,16 @@ set chain_m_x 190
 # below its node, its bottom plate up to the node's link, its top plate out on TopMetal1
 proc holds {x y} {
     global element_pitch
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 doports 0]
+    set hold_w 18
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $hold_w l $hold_w doports 0]
+    set edge [expr {$hold_w / 2.0 + 0.3}]
     for {set k 1} {$k < 4} {incr k} {
         set top [expr {$y - $k * $element_pitch}]
         set cx [expr {$x + 40.0}]
         set cy [expr {$top + 12.0}]
         getcell $cell child 0 0 parent ${cx}um ${cy}um
-        via via4 $cx [expr {$cy + 9.3}]
-        vwire m4 $cx [expr {$cy + 9.3}] [expr {$top + 25.0}] 0.5
+        via via4 $cx [expr {$cy + $edge}]
+        vwire m4 $cx [expr {$cy + $edge}] [expr {$top + 25.0}] 0.5
         via via3 $cx [expr {$top + 25.0}]
     }
 }
@@ -1053,6 +1055,14 @@ for {set k 0} {$k < 4} {incr k} {
     label_port tap[expr {2 * $k + 1}] metal3 [expr {259.0 - $k}] [expr {$chain_y - $k * $element_pitch + 14.0}]
 }
 label_port tee metal2 [expr {$sm_x + 1.0}] [expr {$switch_y + 8.5}]
+
+# Names for the chains' inner nodes, which the benches' operating-point aids reach
+foreach {x side} [list $chain_p_x p $chain_m_x m] {
+    for {set k 0} {$k < 3} {incr k} {
+        label_port pr_${side}[expr {$k + 1}] metal3 [expr {$x + 20.0}] \
+            [expr {$chain_y - $k * $element_pitch - 9.4}]
+    }
+}
 
 select top cell
 gds write feedback.gds

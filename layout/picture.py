@@ -13,7 +13,8 @@ view.max_hier()
 layers = [
     ("NWell", 31, 0, 0x80c080), ("Activ", 1, 0, 0x40a040), ("GatPoly", 5, 0, 0xd04040),
     ("ThickGateOx", 44, 0, 0xe0c000), ("Metal1", 8, 0, 0x4060ff), ("Metal2", 10, 0, 0xb040d0),
-    ("Metal3", 30, 0, 0x20b0b0), ("Metal4", 50, 0, 0xf08020),
+    ("Metal3", 30, 0, 0x20b0b0), ("Metal4", 50, 0, 0xf08020), ("Metal5", 67, 0, 0xc0a060),
+    ("MIM", 36, 0, 0x909090), ("TopMetal1", 126, 0, 0xe06090),
 ]
 view.clear_layers()
 for name, layer, datatype, colour in layers:

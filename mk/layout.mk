@@ -19,12 +19,6 @@ $(LAYOUT_WORK)/%.gds: layout/%.tcl
 	mv $(LAYOUT_WORK)/$*/$*.gds $@
 	test -s $@
 
-# Pictures for the documents, committed
-layout-picture: $(LAYOUT_GDS)
-	for block in $(LAYOUT_BLOCKS); do \
-		klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_WORK)/$$block.gds \
-			-rd png=doc/$${block}_layout.png -rd width=1400 || exit 1; done
-
 # Stand-in for signoff's lvs on the feedback block, which reads no isolbox in a schematic:
 # netgen on the drawing script's netlist, Magic's extraction with the drawn isolboxes added
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
@@ -37,3 +31,12 @@ feedback-lvs: $(LAYOUT_WORK)/feedback.gds
 	@grep -q "Circuits match uniquely" $(LAYOUT_WORK)/feedback/lvs.out \
 		|| { echo "feedback layout does not match its schematic"; exit 1; }
 	@echo "feedback: circuits match uniquely"
+
+# Pictures for the documents, committed: each block, and the channel's blocks side by side
+$(LAYOUT_WORK)/blocks.gds: $(LAYOUT_GDS) layout/assemble.py
+	klayout -zz -r layout/assemble.py -rd blocks="core feedback bias latch" -rd out=$@
+
+layout-picture: $(LAYOUT_GDS) $(LAYOUT_WORK)/blocks.gds
+	for block in $(LAYOUT_BLOCKS) blocks; do \
+		klayout -zz -r layout/picture.py -rd gds=$(LAYOUT_WORK)/$$block.gds \
+			-rd png=doc/$${block}_layout.png -rd width=900 || exit 1; done

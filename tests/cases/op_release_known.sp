@@ -1,9 +1,19 @@
 * Known answer for benches/op_release.inc: xm and xp behind teraohms with femtoamperes in
+.subckt chains xm out xp vcm
+rm1 xm pr_m1 0.375t
+rm2 pr_m1 pr_m2 0.375t
+rm3 pr_m2 pr_m3 0.375t
+rm4 pr_m3 out 0.375t
+rp1 xp pr_p1 1t
+rp2 pr_p1 pr_p2 1t
+rp3 pr_p2 pr_p3 1t
+rp4 pr_p3 vcm 1t
+.ends chains
+
 .subckt stand_in out vcm
 ixm 0 xm 2f
-rxm xm out 1.5t
 ixp xp 0 1f
-rxp xp vcm 4t
+xfeedback xm out xp vcm chains
 .ends stand_in
 
 vout out 0 0.5
@@ -19,6 +29,9 @@ let last = length(v(out)) - 1
 let aided_xm_mv = 1000 * (v(xdut.xm)[0] - v(out)[0])
 let free_xm_mv = 1000 * (v(xdut.xm)[last] - v(out)[last])
 let free_xp_mv = 1000 * (v(xdut.xp)[last] - v(vcm)[last])
-print aided_xm_mv free_xm_mv free_xp_mv
+let free_m2_mv = 1000 * (v(xdut.xfeedback.pr_m2)[last] - v(out)[last])
+let free_p1_mv = 1000 * (v(xdut.xfeedback.pr_p1)[last] - v(vcm)[last])
+let aided_p1_mv = 1000 * (v(xdut.xfeedback.pr_p1)[0] - v(vcm)[0])
+print aided_xm_mv free_xm_mv free_xp_mv free_m2_mv free_p1_mv aided_p1_mv
 .endc
 .end

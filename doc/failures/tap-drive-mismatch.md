@@ -31,3 +31,21 @@ Each inner node of both chains sits on 0.5 pF to a fixed point: on the feedback 
 | slow, 0.5 pF holds | | 0.021 | | |
 
 The holds also speed the recovery, because they keep each element at its share of a large step: at slow without mismatch 6.8 s with 0.5 pF and 7.6 s with 0.2 pF. f_low at slow (0.161 Hz) and the pseudo-resistor's resistance at fast (2.53 TOhm) did not move. The figures are from `signoff sim` of the rectify, recovery, ac and feedback_pr benches on the schematic feedback block, one corner a run.
+
+## What the holds cost
+
+The holds raise the input noise. Above their corner the inner nodes are held, so xm sees the noise current of the first element alone, four times the whole chain's in power. The noise bench at fast on the schematic, without mismatch, read:
+
+| holds | input noise, 1 to 500 Hz |
+|---|---|
+| none | 4.01 uVrms |
+| 0.1 pF to the string | 4.21 uVrms |
+| 0.2 pF to the string | 4.29 uVrms |
+| 0.5 pF to the string | 4.37 uVrms |
+| 0.5 pF to vcm | 4.37 uVrms |
+
+The string and its follower add nothing, since holds on vcm read the same. Smaller holds buy back less than 0.2 uVrms and move the corner up towards the 10 Hz tone, so the 0.5 pF holds stay. The noise row (5 uVrms) is met, and the architecture's budget of 4.0 uVrms at every corner is not.
+
+## Operating point of the drawn block
+
+With the drawn feedback block in the channel, Newton lost the normal-mode operating point in the ac bench at typical and in two of five startup seeds at fast ("singular matrix" at a string point beside a hold, then "timestep too small"). The schematic block converged in all of them. The chains' inner nodes are now nets of the block (pr_m1 to pr_m3 and pr_p1 to pr_p3), labelled in the layout, and the benches' aids hold them with xm and vcm as they hold xm and xp: inductors in the small-signal benches and released conductances in the startup bench.
