@@ -96,11 +96,13 @@ xdut vdd 0 inp inn vcm iref out run settle rst_out strobe c0 c1 c2 c3 c4 cmp cha
 cload out 0 2p
 ccmp cmp 0 10f
 
-* Newton starts every op from the DC point that the switches hold in the search. Without it,
-* 2 of 30 normal-mode ops in six runs fell to ngspice's transient op, which returned out
-* 0.23 V from vcm at typical seed 1 and stopped at slow seed 1. Points that converged either
-* way moved by 30 to 50 uV.
+* Newton starts every op from the DC point that the switches hold in the search, the
+* pseudo-resistors' inner nodes included. Without it, 2 of 30 normal-mode ops in six runs
+* fell to ngspice's transient op, which returned out 0.23 V from vcm at typical seed 1 and
+* stopped at slow seed 1. Points that converged either way moved by 30 to 50 uV.
 .nodeset v(xdut.xp)=0.38 v(xdut.xm)=0.38 v(out)=0.38
+.nodeset v(xdut.xfeedback.pr_m1)=0.38 v(xdut.xfeedback.pr_m2)=0.38 v(xdut.xfeedback.pr_m3)=0.38
+.nodeset v(xdut.xfeedback.pr_p1)=0.38 v(xdut.xfeedback.pr_p2)=0.38 v(xdut.xfeedback.pr_p3)=0.38
 
 .control
 set num_threads=1
