@@ -672,6 +672,7 @@ proc tap_string {} {
         vwire m7 $jumper [expr {$bottom - 1.0}] [expr {$cap_y + 1.0}] 2.0
         top_via2 $jumper $cap_y
         hwire m6 $hold_x [expr {$jumper + 0.85}] $cap_y 2.0
+        label_port hold[expr {2 * $k}] m6 [expr {$jumper - 2.0}] $cap_y
     }
 
     for {set k 0} {$k < 4} {incr k} {

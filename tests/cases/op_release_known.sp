@@ -8,6 +8,14 @@ rp1 xp pr_p1 1t
 rp2 pr_p1 pr_p2 1t
 rp3 pr_p2 pr_p3 1t
 rp4 pr_p3 vcm 1t
+rs1 vcm tap1 500k
+rs2 tap1 hold2 500k
+rs3 hold2 tap3 500k
+rs4 tap3 hold4 500k
+rs5 hold4 tap5 500k
+rs6 tap5 hold6 500k
+rs7 hold6 tap7 500k
+rs8 tap7 out 500k
 .ends chains
 
 .subckt stand_in out vcm
@@ -32,6 +40,7 @@ let free_xp_mv = 1000 * (v(xdut.xp)[last] - v(vcm)[last])
 let free_m2_mv = 1000 * (v(xdut.xfeedback.pr_m2)[last] - v(out)[last])
 let free_p1_mv = 1000 * (v(xdut.xfeedback.pr_p1)[last] - v(vcm)[last])
 let aided_p1_mv = 1000 * (v(xdut.xfeedback.pr_p1)[0] - v(vcm)[0])
-print aided_xm_mv free_xm_mv free_xp_mv free_m2_mv free_p1_mv aided_p1_mv
+let free_hold4_mv = 1000 * (v(xdut.xfeedback.hold4)[last] - v(vcm)[last])
+print aided_xm_mv free_xm_mv free_xp_mv free_m2_mv free_p1_mv aided_p1_mv free_hold4_mv
 .endc
 .end

@@ -27,6 +27,8 @@ class Release(unittest.TestCase):
         self.assertAlmostEqual(figures["free_xp_mv"], -4.0, delta=0.001)
         self.assertAlmostEqual(figures["free_m2_mv"], 1.5, delta=0.001)
         self.assertAlmostEqual(figures["free_p1_mv"], -3.0, delta=0.001)
+        # the string from out (0.5 V) to vcm (0.38 V), its middle at 60 mV
+        self.assertAlmostEqual(figures["free_hold4_mv"], 60.0, delta=0.001)
 
     def test_first_point_is_held(self):
         figures = run_case(RELEASE)
