@@ -21,19 +21,13 @@ def run_case(include):
 class Release(unittest.TestCase):
     def test_known_point(self):
         figures = run_case(RELEASE)
-        # 2 fA into xm through 1.5 TOhm, 1 fA out of xp through 4 TOhm, each in four equal
-        # steps, so the inner nodes sit at their fractions of the drop
+        # 2 fA into xm through 1.5 TOhm, 1 fA out of xp through 4 TOhm
         self.assertAlmostEqual(figures["free_xm_mv"], 3.0, delta=0.001)
         self.assertAlmostEqual(figures["free_xp_mv"], -4.0, delta=0.001)
-        self.assertAlmostEqual(figures["free_m2_mv"], 1.5, delta=0.001)
-        self.assertAlmostEqual(figures["free_p1_mv"], -3.0, delta=0.001)
-        # the string from out (0.5 V) to vcm (0.38 V), its middle at 60 mV
-        self.assertAlmostEqual(figures["free_hold4_mv"], 60.0, delta=0.001)
 
     def test_first_point_is_held(self):
         figures = run_case(RELEASE)
         self.assertLess(abs(figures["aided_xm_mv"]), 0.01)
-        self.assertLess(abs(figures["aided_p1_mv"]), 0.01)
 
     def test_missing_release_prints_no_point(self):
         figures = run_case(ROOT / "tests" / "cases" / "no_such_release.inc")

@@ -14,12 +14,13 @@ orpecgamp is a single-lead ECG input channel for a wearable patch chip on IHP SG
               +--S_m-tee-S_tee-+ -- S_fb_vcm -- vcm            code[4:0], controls <- orpec_trim
                     +-- vcm (normal mode)
               fb -- follower -- rhigh string -- vcm: taps at 1/8, 3/8, 5/8, 7/8 for the
-                                                  feedback PR's wells
+                                                  feedback PR's wells, holds at 2/8, 4/8, 6/8
+                                                  for its inner nodes (0.5 pF each)
               ib_pr (pA) -- replica servo -- every PR element's gate a shifter's drop
                                              above its well
 ```
 
-Each pseudo-resistor is four thick-oxide NMOS elements in series, each in its own isolated p-well. On the feedback side the wells sit on taps at their elements' midpoints: a unity follower of fb drives an rhigh string to vcm, and the string gives the taps, so each element's junctions swing an eighth of the output, and an element whose well sits on its midpoint conducts oddly in the swing. On the xp side the wells sit on vcm. Every element's gate sits one shifter's drop above its well, and the shifter carries a copy of the current of a replica servo. The replica, 64 fingers of the element, sinks a few pA that the bias block divides down from iref, so each element conducts a 64th of that current over Ut, whatever the process. The feedback pseudo-resistor reads 2.5, 3.2 and 4.5 TOhm at fast, typical and slow, where it used to spread from 3.5 TOhm to 2.3 POhm with its conduction left to subthreshold leakage. S_m is the inner half of a T whose middle node sits at vcm in normal mode, so S_m holds no voltage while out swings.
+Each pseudo-resistor is four thick-oxide NMOS elements in series, each in its own isolated p-well. On the feedback side the wells sit on taps at their elements' midpoints: a unity follower of fb drives an rhigh string to vcm, and the string gives the taps, so each element's junctions swing an eighth of the output, and an element whose well sits on its midpoint conducts oddly in the swing. On the xp side the wells sit on vcm. Every element's gate sits one shifter's drop above its well, and the shifter carries a copy of the current of a replica servo. The replica, 64 fingers of the element, sinks a few pA that the bias block divides down from iref, so each element conducts a 64th of that current over Ut, whatever the process. The feedback pseudo-resistor reads 2.5, 3.2 and 4.5 TOhm at fast, typical and slow, where it used to spread from 3.5 TOhm to 2.3 POhm with its conduction left to subthreshold leakage. Each inner node of a chain sits on 0.5 pF to the point of the string at its own fraction of the swing (to vcm on the xp side), so above about 0.5 Hz capacitors, which match, divide the swing along the chain, and the elements' mismatch no longer moves the wells off their midpoints in phase with the signal. S_m is the inner half of a T whose middle node sits at vcm in normal mode, so S_m holds no voltage while out swings.
 
 ## Results
 
@@ -77,11 +78,28 @@ The search logic goes through the kit's stock OpenROAD flow (`flow/run.sh`, benc
 
 Three planted faults are caught by the sign-off's fault check: one unit of the DAC's bit 3 wired to bit 4 (`tests/faults/dac_bit3_unit_on_bit4.patch`, in the layout and the schematic), which leaves up to 1.03 mV of offset at the best code at typical and 1.21 mV at fast (2 and 6 of 8 seeds above the 1.0 mV of `trim_reach`), the decision registered on the strobe's own edge (`decision_on_strobe_edge.patch`, 892 of the logic bench's 1032 cases fail), and half the input capacitor units (`input_array_half_units.patch`, caught by `function_typical`). The drawn core's own fault, the drains of the input quad's lower row swapped between trim_l and trim_r, is caught by LVS in `signoff/core.toml`.
 
-## The drawn core
+## The drawn blocks
 
-![core layout](doc/core_layout.png)
+![the channel's blocks side by side: core, feedback block, bias, latch](doc/blocks_layout.png)
 
-The core measures 43170 um2 (budget 0.06 mm2), passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). Its open-loop DC gain with bench bias currents and a 2 pF load is 91.1, 88.1 and 88.0 dB at typical, slow and fast. The input quad is a 2 x 2 common centroid in one n-well on the tail with dummies on every side, the loads and mirrors are interdigitated as T2 T4 T6 T8 T8 T6 T4 T2, and the 48 DAC units sit point-symmetric in an 8 x 6 array inside a ring of dummies. The project's own rule script (`make rules`) measures LU.b and the wide-metal spacing on the same GDS and finds no violation.
+Each analog block is drawn by one short Magic Tcl script in `layout/` from the kit's device generators, built by `make layout` into `build/layout/`, and signed off as a leaf in its own configuration of kind analog: DRC in the kit's KLayout deck, LVS, extraction (capacitance only) and one row on the block alone at the three corners. The project's own rule script (`make rules`) measures LU.b and the wide-metal spacing on every drawn GDS and finds no violation in any of them.
+
+| block | script | area | DRC | LVS | own row | typical | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| core (OTA, trim DAC) | `layout/core.tcl` | 43170 um2 | clean | match | open-loop DC gain, at least 75 dB | 91.6 | 91.3 | 88.1 |
+| feedback block | `layout/feedback.tcl` | 201372 um2 | clean | see below | Cin/Cf of xp, 99 to 101 | 99.15 | 99.20 | 99.09 |
+| | | | | | Cin/Cf of xm, 99 to 101 | 99.82 | 99.84 | 99.80 |
+| bias | `layout/bias.tcl` | 3444 um2 | clean | match | ib_tail, ib_casc, ib_dac, ib_fb within 5 % | 0.9 % | 1.3 % | 1.6 % |
+| | | | | | ib_pr, 1.1 to 3.1 pA | 2.07 pA | 1.32 pA | 2.93 pA |
+| latch | `layout/latch.tcl` | 258 um2 | clean | match | wrong decisions at +-1 mV over the input common mode | 0 | 0 | 0 |
+
+The figures are from `signoff run` of `signoff/core.toml`, `signoff/feedback.toml`, `signoff/bias.toml` and `signoff/latch.toml` on the extracted blocks. The bias row gives the largest departure of the four microampere outputs from 0.5, 0.3, 0.2 and 0.1 uA, each into a load like the one it feeds. `signoff/core.toml`, `bias.toml` and `latch.toml` end in SIGNOFF PASS.
+
+The core's input quad is a 2 x 2 common centroid in one n-well on the tail with dummies on every side, the loads and mirrors are interdigitated as T2 T4 T6 T8 T8 T6 T4 T2, and the 48 DAC units sit point-symmetric in an 8 x 6 array inside a ring of dummies.
+
+The feedback block's 202 Cin and Cf units lie in one 12 x 17 array inside a ring of dummies. The two sides alternate by column, mirrored about the centre, so they share a centroid, and the two Cf units sit in the middle row. The pseudo-resistor chains are drawn alike and side by side below the array, one isolated p-well an element, with the hold capacitors over the elements' boxes, and the servo, the follower, the tap string, the switches, the settle load and the switch drive lie beside them. signoff's LVS cannot read the kit's isolbox in a schematic, so `layout/feedback.tcl` writes Magic's extraction with a line for each drawn isolbox, signoff's pex check compares that netlist with the schematic, and netgen, run by `make feedback-lvs`, reports a unique match; `signoff/feedback.toml` therefore ends in SIGNOFF OPEN on a 'tool:' row. Its planted fault, one Cin unit of xp wired to xm, is caught by that comparison. The bottom plates of the Cin and Cf units sit on xp and xm, not the top plates as they should, because the kit model's series resistor at the top plate left the normal-mode operating point unsolved (`doc/failures/feedback-layout-plate-order.md`).
+
+The bias block's reference and output units stand in one row of 17 units with a dummy at each end, interleaved as R T C D R T T C F P R T R D R C T, so C, D and F share the reference's centroid. The latch is drawn about its centre line, its input pair a 2 x 2 common centroid with dummies, and its drain and latch nodes carry 5.14 and 5.14 fF and 4.23 and 4.23 fF of wiring.
 
 ## Departures from an all-sg13_lv OTA, at 1.2 V
 

@@ -48,4 +48,4 @@ The string and its follower add nothing, since holds on vcm read the same. Small
 
 ## Operating point of the drawn block
 
-With the drawn feedback block in the channel, Newton lost the normal-mode operating point in the ac bench at typical and in two of five startup seeds at fast ("singular matrix" at a string point beside a hold, then "timestep too small"). The schematic block converged in all of them. The chains' inner nodes are now nets of the block (pr_m1 to pr_m3 and pr_p1 to pr_p3), labelled in the layout, and the benches' aids hold them with xm and vcm as they hold xm and xp: inductors in the small-signal benches and released conductances in the startup bench.
+With the drawn feedback block in the channel, Newton lost the normal-mode operating point in the ac bench at typical and in two of five startup seeds at fast ("singular matrix" at a string point beside a hold, then "timestep too small"). The schematic block converged in all of them. The chains' inner nodes are now nets of the block (pr_m1 to pr_m3 and pr_p1 to pr_p3), labelled in the layout, and the small-signal benches' inductor aids hold them with xm and vcm as they hold xm and xp. Released conductances on the inner nodes and on the tap string's nodes in the startup bench let all five seeds at fast converge with the drawn block, but the string's aids stopped the search's transient at fast seed 1 on the schematic block ("timestep too small" at S_m's isolbox), which converged without them. The channel benches keep the schematic block (`doc/failures/feedback-layout-channel.md`), so the startup bench keeps its release of xm, xp and out alone.
