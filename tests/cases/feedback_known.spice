@@ -11,7 +11,7 @@ rin xp vcm 3e12
 ileak_p vss xp dc 0.02f
 .ends feedback
 
-.subckt feedback_pseudores a b tap1 tap3 tap5 tap7 gate_bias cas_bias vdd vss
+.subckt feedback_pseudores a b n1 n2 n3 tap1 tap3 tap5 tap7 hold2 hold4 hold6 gate_bias cas_bias vdd vss
 r a b 1e12
 .ends feedback_pseudores
 
