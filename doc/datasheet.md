@@ -1,6 +1,6 @@
 # orpecgamp: single-lead ECG input channel, IHP SG13G2
 
-orpecgamp amplifies one ECG lead by 100 (40 dB) from two electrodes into a 2 pF load, with a band from 0.16 to 0.35 Hz up to about 20 kHz and 3.6 uVrms of input noise from 1 Hz to 500 Hz. A capacitive-feedback amplifier is built around Krummenacher's single-stage cascode OTA, and the OTA's offset is trimmed at every power-up. The search logic `orpec_trim` runs a 5-bit successive approximation in 20 cycles of a 32.768 kHz clock, using the OTA open loop as the preamplifier of a StrongARM latch, and then hands the channel over to normal mode already at its DC point. The channel draws 8.1 uA from 1.2 V at typical, and its drawn core (OTA and trim DAC) measures 43170 um2.
+orpecgamp amplifies one ECG lead by 100 (40 dB) from two electrodes into a 2 pF load, with a band from 0.16 to 0.35 Hz up to about 20 kHz and 3.9 uVrms of input noise from 1 Hz to 500 Hz at typical. A capacitive-feedback amplifier is built around Krummenacher's single-stage cascode OTA, and the OTA's offset is trimmed at every power-up. The search logic `orpec_trim` runs a 5-bit successive approximation in 20 cycles of a 32.768 kHz clock, using the OTA open loop as the preamplifier of a StrongARM latch, and then hands the channel over to normal mode already at its DC point. The channel draws 8.2 uA from 1.2 V at typical. Its core (OTA and trim DAC), feedback block, bias and latch are drawn and measure 43170, 201372, 3444 and 258 um2.
 
 A real-number SystemVerilog model of the channel, `rtl/orpec_model.sv`, comes with it for the chip's own simulations. Its search parameters are extracted from the transistors at each corner and seed, and in the nine runs of its bench (three corners, three seeds) its search ended on the transistor channel's own code.
 
@@ -19,7 +19,7 @@ A real-number SystemVerilog model of the channel, `rtl/orpec_model.sv`, comes wi
                                                           strobe <-- orpec_trim
 ```
 
-Cin is 20 pF and Cf 200 fF on each side, so the gain is Cin/Cf. The pseudo-resistors (PR) are four thick-oxide NMOS elements in series, each in its own isolated p-well, and they set the high-pass corner with Cf. Their conductance is set by a replica servo from a few pA of the bias block, so the feedback one reads 2.5 to 4.5 TOhm over the corners. On the feedback side each element's well sits on its own tap of a string that a follower of fb drives, and on the xp side on vcm. Every gate sits a shifter's drop above its well. The switches S_p and S_m hold xp and xm at vcm through the search and preset them at its end.
+Cin is 20 pF and Cf 200 fF on each side, so the gain is Cin/Cf. The pseudo-resistors (PR) are four thick-oxide NMOS elements in series, each in its own isolated p-well, and they set the high-pass corner with Cf. Their conductance is set by a replica servo from a few pA of the bias block, so the feedback one reads 2.5 to 4.5 TOhm over the corners. On the feedback side each element's well sits on its own tap of a string that a follower of fb drives, and on the xp side on vcm. Each inner node of a chain sits on 0.5 pF to the string's point at its own fraction of the swing (vcm on the xp side), so above about 0.5 Hz matched capacitors divide the swing along the chain. Every gate sits a shifter's drop above its well. The switches S_p and S_m hold xp and xm at vcm through the search and preset them at its end.
 
 ## Pins
 
@@ -58,42 +58,40 @@ The slow corner is ss, 1.08 V, 0 C with the worst passives, and the fast corner 
 
 ## Results
 
-Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch. "Extracted core" means the channel ran with the drawn core extracted by Magic (capacitance only) and the schematic bias, feedback block and latch around it. Unless the row says otherwise, the figures come from `signoff run signoff/orpecgamp.toml` in the working tree, and those of the startup bench from the clean-clone CI run (see the README's Results).
+Min and max are over the slow, typical and fast corners, and over the seeds where a row has any. Typ is the typical corner without mismatch, or the worst seed where only seeds run. The channel ran with the drawn core, bias and latch extracted by Magic (capacitance only) and the feedback block's schematic, in the clean-clone CI run of commit cee4529 (`signoff run signoff/orpecgamp.toml`), unless the row says otherwise.
 
-| parameter | conditions | min | typ | max | unit | limit | from |
-|---|---|---|---|---|---|---|---|
-| mid-band gain | 10 Hz | 39.94 | 39.97 | 39.97 | dB | 39 to 40.5 | extracted core |
-| low -3 dB corner | | 0.16 | 0.25 | 0.35 | Hz | 0.1 to 1 | extracted core |
-| high -3 dB corner | | 19.4 | 21.8 | 22.7 | kHz | at least 1 | extracted core |
-| input noise | 1 Hz to 500 Hz, sources included | 3.44 | 3.62 | 3.97 | uVrms | at most 5 | extracted core |
-| THD | 2 mV pp at 10 Hz | 0.075 | 0.11 | 0.28 | % | at most 1 | extracted core |
-| supply current | 1.2 V, 27 C, from a transient | | 8.15 | | uA | at most 12 | extracted core |
-| CMRR | 50 Hz, 5 seeds at typical | 88.9 | | 92.3 | dB | at least 70 (stretch row) | extracted core |
-| output DC error after trim | normal mode at the search's code, 5 seeds a corner | 0.02 | 0.37 | 0.63 | mV | at most 1.5 | extracted core |
-| search residual | settle state, 5 seeds a corner | 0.003 | 0.39 | 0.46 | mV | | extracted core |
-| output 1, 10 and 100 ms after the search | 5 seeds a corner | 0.01 | 0.21 | 1.43 | mV | at most 1.5 | extracted core |
-| input offset left by the best code | 8 seeds a corner | 0.003 | | 0.43 | mV | at most 1.0 | extracted core |
-| input offset before trim | code 16, 5 seeds a corner | 0.08 | 0.39 | 0.87 | mV | reported | extracted core |
-| gain after the channel's own search | logic in d_cosim | 39.91 | 39.96 | 39.96 | dB | 39 to 40.5 | extracted core |
-| cycles from reset release to the final code | | 20 | 20 | 20 | cycles | exactly 20 | extracted core |
-| phase margin, normal mode | 2 pF load | 85.6 | 85.6 | 85.8 | deg | at least 60 | extracted core |
-| phase margin, settle follower | | 65.7 | 71.4 | 72.6 | deg | at least 60 | extracted core |
-| return after a 20 mV differential electrode step | within 1.5 mV, 3 seeds a corner | 2.4 | | 9.7 | s | at most 10 | extracted core |
-| latch decisions at +-1 mV | input common mode 0.25 to 0.5 V and after a rail | 0 | 0 | 0 | errors | none | schematic latch |
-| feedback pseudo-resistor | small signal, out at vcm | 2.53 | 3.17 | 4.54 | TOhm | | schematic feedback block |
-| pseudo-resistor over off-switch conductance | | 21.6 | 69.0 | 93.9 | x | at least 10 | schematic feedback block |
-| untrimmed leakage error at out | fast, 8 seeds | 0.0007 | | 0.019 | mV | at most 0.2 | schematic feedback block |
-| DC shift under a continuous 2 mV pp tone | worst of 10 Hz and 100 Hz, no mismatch, xm and out on vcm | 0.067 | 0.15 | 0.19 | mV | at most 0.5 | schematic feedback block |
-| the same, with the search's residual of 0.8 mV or a mismatch seed | | 0.24 | 0.53 | 0.68 | mV | at most 0.5, not met | schematic feedback block (`doc/failures/tap-drive-mismatch.md`) |
-| DC shift of the closed channel under the same tone | 100 Hz, slow, no mismatch, 12.5 us step, at 5 s | | | 0.23 | mV | at most 0.5, not settled | extracted core, recorded run (`make rectify-long`) |
-| open-loop DC gain of the core | bench bias, 2 pF | 88.0 | 91.1 | 91.1 | dB | at least 75 | extracted core (`signoff/core.toml`) |
-| model against transistors | normal-mode output after trim, 3 seeds a corner | 0.002 | | 0.093 | mV | at most 0.5 | model and extracted core |
-| search logic, self-checking bench | 1032 cases | | 0 | | failures | none | RTL in Icarus |
-| search logic, unknown outputs after reset | 10 reset points | | 0 | | outputs | none | RTL in Icarus |
-| search logic, routing violations | stock OpenROAD flow | | 0 | | | none | routed block |
-| search logic, worst slack | 5% derate, at the fast and the slow library corner | 0.19 | | 0.46 | ns | at least 0 | routed block |
+| parameter | conditions | min | typ | max | unit | limit |
+|---|---|---|---|---|---|---|
+| mid-band gain | 10 Hz | 39.94 | 39.97 | 39.97 | dB | 39 to 40.5 |
+| low -3 dB corner | | 0.16 | 0.26 | 0.35 | Hz | 0.1 to 1 |
+| high -3 dB corner | | 19.4 | 21.8 | 22.8 | kHz | at least 1 |
+| input noise | 1 Hz to 500 Hz, sources included | 3.58 | 3.86 | 4.34 | uVrms | at most 5 |
+| THD | 2 mV pp at 10 Hz | 0.065 | 0.11 | 0.29 | % | at most 1 |
+| supply current | 1.2 V, 27 C, from a transient | | 8.16 | | uA | at most 12 |
+| CMRR | 50 Hz, 5 seeds at typical | 88.9 | | 101.0 | dB | at least 70 (stretch row) |
+| output DC error after trim | normal mode at the search's code, 5 seeds a corner | 0.017 | 0.40 | 0.55 | mV | at most 1.5 |
+| search residual | settle state, nominal and 5 seeds a corner | | 0.39 | 0.46 | mV | |
+| output 1, 10 and 100 ms after the search | 5 seeds a corner | 0.055 | 0.61 | 0.98 | mV | at most 1.5 |
+| input offset left by the best code | 8 seeds a corner | 0.014 | | 0.40 | mV | at most 1.0 |
+| input offset before trim | code 16, 5 seeds a corner | 0.014 | 0.70 | 0.77 | mV | reported |
+| gain after the channel's own search | logic in d_cosim | 39.91 | 39.96 | 39.97 | dB | 39 to 40.5 |
+| cycles from reset release to the final code | | 20 | 20 | 20 | cycles | exactly 20 |
+| phase margin, normal mode | 2 pF load | 85.6 | 85.6 | 85.8 | deg | at least 60 |
+| phase margin, settle follower | | 65.6 | 71.4 | 72.7 | deg | at least 60 |
+| return after a 20 mV differential electrode step | within 1.5 mV, 3 seeds a corner | 2.2 | 4.9 | 8.6 | s | at most 10 |
+| latch decisions at +-1 mV | input common mode 0.25 to 0.5 V and after a rail | 0 | 0 | 0 | errors | none |
+| feedback pseudo-resistor | small signal, out at vcm | 2.50 | 3.14 | 4.49 | TOhm | |
+| pseudo-resistor over off-switch conductance | | 21.8 | 69.7 | 94.9 | x | at least 10 |
+| untrimmed leakage error at out | fast, 8 seeds | 0.0003 | | 0.018 | mV | at most 0.2 |
+| DC shift under a continuous 2 mV pp tone, feedback block alone | worst of 10 Hz and 100 Hz, 2 seeds, xm and out at -0.8 and +0.8 mV | 0.009 | 0.039 | 0.040 | mV | at most 0.5 |
+| DC shift of the closed channel under the same tone | 100 Hz, no mismatch, 12.5 us step, fast after 3.5 s and slow after 5 s | 0.12 | | 0.14 | mV | at most 0.5 (recorded run, `make rectify-long`, schematic feedback block, bias and latch) |
+| model against transistors | normal-mode output after trim, 3 seeds a corner | 0.001 | | 0.110 | mV | at most 0.5 |
+| search logic, self-checking bench | 1032 cases | | 0 | | failures | none |
+| search logic, unknown outputs after reset | 10 reset points | | 0 | | outputs | none |
+| search logic, routing violations | stock OpenROAD flow | | 0 | | | none |
+| search logic, worst slack | 5% derate, at the fast and the slow library corner | 0.19 | | 0.46 | ns | at least 0 |
 
-The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best passives, ff at 1.08 V and 70 C, ff with the worst passives) were run once without mismatch (`make crossings`, `doc/runs/crossings.txt`). Every row holds there, and the worst figures are 18.1 kHz of f_high, 4.10 uVrms of noise and 0.32 % THD at ss and 70 C, and 61.2 degrees for the settle follower at ss with the best passives.
+Each drawn block's own row is in Layout below. With the drawn feedback block extracted as well, out read 1.78 mV after the search at fast (over the 1.5 mV) and the CMRR 54 dB, so the channel's figures keep that block's schematic until its layout is mended (`doc/failures/feedback-layout-channel.md`). The crossings of the ranges were last run before the inner-node holds, the wider T17 and the drawn bias and latch (`doc/runs/crossings.txt`), and every row held there.
 
 ## Curves
 
@@ -107,7 +105,7 @@ The crossings of the ranges (ss at 1.32 V and 0 C, ss at 70 C, ss with the best 
 
 ![ECG record through the model](plots/ecg.png)
 
-Each plot names its run. `make plots` remakes them from plot decks of their own (`doc/plots/`), all without mismatch.
+Each plot names its run. `make plots` remakes them from plot decks of their own (`doc/plots/`), all without mismatch. They were made before the inner-node holds and the wider T17 and were not made again, so the noise curve leaves out the holds' share, about 0.25 uVrms at typical (3.62 then, 3.86 now).
 
 ## Departures at 1.2 V
 
@@ -133,7 +131,7 @@ The OTA was planned around thin-oxide devices. At 1.2 V and with teraohm input n
 
 **Electrode steps.** A 20 mV differential step on the electrodes drives out to the rail. It comes back with R Cf of the feedback pseudo-resistor (0.45 s at fast to 1.0 s at slow), and a tail of about (1 - R_f/R_in) times the step on xp decays with the much slower xp pole, so a mismatch between the two pseudo-resistors shows as a slow millivolt offset after the step.
 
-**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`). A continuous tone moves the output's DC in the feedback block's own bench by the figure in the table, without mismatch and with xm and out on vcm. With the search's residual on xm and out, or with a mismatch draw, that bench reads up to 0.64 mV, above the 0.5 mV that the specification allows (`doc/failures/tap-drive-mismatch.md`).
+**Signal.** At full gain out stays within vcm +- 0.1 V for 2 mV peak-to-peak at the input, and the headroom run at slow keeps every OTA device in saturation over that range at codes 0, 16 and 31 (`make headroom`, `doc/runs/headroom.txt`), though the NMOS cascode T10 keeps only 2.3 mV above Vdsat at code 31 with out at vcm - 0.1 V. A continuous tone moves the output's DC by the figures in the table, with the search's residual on xm and out and with mismatch seeds in the feedback block's own bench, and without mismatch in the closed channel.
 
 ## The model
 
@@ -143,6 +141,15 @@ The model bench (`benches/model.py`) runs the channel's own search with the logi
 
 ## Layout
 
-![core layout](core_layout.png)
+![the channel's blocks side by side: core, feedback block, bias, latch](blocks_layout.png)
 
-The core passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). The input quad is a 2 x 2 common centroid, the loads and mirrors are interdigitated, and the 48 DAC units sit point-symmetric in an 8 x 6 array inside a ring of dummies. The feedback block, bias and latch are not drawn yet, so their figures above come from their schematics.
+| block | area | DRC | LVS | own row, typical / slow / fast |
+|---|---|---|---|---|
+| core (OTA, trim DAC) | 43170 um2 | clean | match | open-loop DC gain 91.6 / 91.3 / 88.1 dB (at least 75) |
+| feedback block | 201372 um2 | clean | netgen match (signoff's LVS cannot read the isolbox) | Cin/Cf 99.15 / 99.20 / 99.09 on xp and 99.82 / 99.84 / 99.80 on xm (99 to 101) |
+| bias | 3444 um2 | clean | match | every microampere output within 0.9 / 1.3 / 1.6 % of its value (5 %), ib_pr 2.07 / 1.32 / 2.93 pA |
+| latch | 258 um2 | clean | match | no wrong decision at +-1 mV over the input common mode |
+
+Each block is drawn by one Magic script from the kit's device generators and signed off as a leaf on its extracted netlist (capacitance only), in its own configuration (`signoff/core.toml`, `feedback.toml`, `bias.toml`, `latch.toml`). The core's input quad is a 2 x 2 common centroid, the loads and mirrors are interdigitated, and the 48 DAC units sit point-symmetric in an 8 x 6 array inside a ring of dummies. The feedback block's 202 capacitor units lie in one array inside a ring of dummies, the two sides alternating by column about a common centroid with the Cf units in the middle row, and the two pseudo-resistor chains are drawn alike side by side. The bias block's units stand in one interleaved row, and the latch is drawn about its centre line with a common-centroid input pair.
+
+The channel's figures above run with the drawn core, bias and latch extracted and the feedback block's schematic, because with the drawn feedback block out read 1.8 mV 1 ms after the search at fast and the CMRR fell to 54 dB (`doc/failures/feedback-layout-channel.md`). The bottom plates of the capacitor units sit on xp and xm (`doc/failures/feedback-layout-plate-order.md`).
