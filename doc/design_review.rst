@@ -275,3 +275,9 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
      - The closed channel stays a recorded run at a 12.5 us step over five time constants,
        at fast and slow. The CI row is the feedback block's bench.
      - Recorded run ``make rectify-long`` (``doc/runs/rectify_long.txt``).
+   * - R33
+     - As S_p and S_m open, xp and xm keep their noise, and the rows after the search read
+       noiseless transients.
+     - Misstates dc_after_search
+     - The documents state that this noise fails those rows' 1.5 mV.
+     - None run.

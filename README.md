@@ -35,7 +35,7 @@ Every channel bench below runs with the drawn core, bias and latch extracted by 
 | input noise, 1 Hz to 500 Hz (`noise`) | at most 5 uVrms | 3.86 | 3.58 | 4.34 | met |
 | DC error after trim, normal mode (`startup`, 5 seeds) | at most 1.5 mV | 0.40 | 0.55 | 0.47 | met |
 | search residual, settle state (`startup`, nominal and 5 seeds) | printed | 0.39 | 0.37 | 0.46 | |
-| out - vcm 1, 10 and 100 ms after the search (`startup`, 5 seeds, own rows, worst of the three) | at most 1.5 mV | 0.61 | 0.50 | 0.98 | met |
+| out - vcm 1, 10 and 100 ms after the search (`startup`, 5 seeds, own rows, worst of the three) | at most 1.5 mV | 0.61 | 0.50 | 0.98 | met without noise, fails with the noise that S_p and S_m hold |
 | trim reach (`trim`, 8 seeds) | at most 1.0 mV | 0.36 | 0.36 | 0.40 | met |
 | THD at 2 mV pp, 10 Hz (`thd`) | at most 1 % | 0.11 | 0.065 | 0.29 | met |
 | supply current (`supply`) | at most 12 uA | 8.16 | | | met |
@@ -78,7 +78,7 @@ The DC error is read where the chip uses the channel: at the operating point of 
 
 The small-signal benches (ac, noise, cmrr, loop) take their operating point with 1e24 H inductors (`benches/op_aids.inc`) from xm and the feedback pseudo-resistor's inner nodes to out, and from xp and the input one's inner nodes to vcm, which puts them there at DC, where the pseudo-resistors carry no current. Without them three of the five cmrr seeds did not converge, and with the drawn feedback block the ac bench at typical did not either until the inner nodes had theirs. The transient benches (thd, supply, recovery) start in the settle state and enter normal mode after 20 to 50 us, as the channel does after its search.
 
-Right after the search the switches' charge holds out away from vcm, and it relaxes with the pseudo-resistors' time constants, which is why it has rows of its own. At fast it reads 0.91, 0.92 and 1.09 mV 1, 10 and 100 ms into normal mode without mismatch and up to 0.98 mV over the seeds, against 0.46 mV in the settle state.
+Right after the search the switches' charge holds out away from vcm, and it relaxes with the pseudo-resistors' time constants, which is why it has rows of its own. At fast it reads 0.91, 0.92 and 1.09 mV 1, 10 and 100 ms into normal mode without mismatch and up to 0.98 mV over the seeds, against 0.46 mV in the settle state. Those rows come from noiseless transients. As S_p and S_m open, xp and xm also keep the noise that they held (the kT/C of each node, and on xm the OTA's own noise). It reaches out through the gain as a random offset that fails the 1.5 mV at one sigma and relaxes with the same time constants. The DC error row, read by operating point, does not include it.
 
 A 20 mV differential step on the electrodes drives out to the rail. It returns with R Cf of the feedback pseudo-resistor, and the step left on xp decays with R_in (Cin + Cf), tens of seconds, so a mismatch between the input and feedback pseudo-resistors leaves a slow tail of (1 - R_f/R_in) times it. The two chains read 3.12 and 3.14 TOhm at typical and 2.45 and 2.50 TOhm at fast without mismatch, 2.3 % apart there against the 2 % of the architecture's budget. The worst seed returns within 1.5 mV in 8.6 s at slow, against 9.7 s before the inner-node holds and the wider T17.
 

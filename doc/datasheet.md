@@ -71,7 +71,7 @@ Min and max are over the slow, typical and fast corners, and over the seeds wher
 | CMRR | 50 Hz, 5 seeds at typical | 88.9 | | 101.0 | dB | at least 70 (stretch row) |
 | output DC error after trim | normal mode at the search's code, 5 seeds a corner | 0.017 | 0.40 | 0.55 | mV | at most 1.5 |
 | search residual | settle state, nominal and 5 seeds a corner | | 0.39 | 0.46 | mV | |
-| output 1, 10 and 100 ms after the search | 5 seeds a corner | 0.055 | 0.61 | 0.98 | mV | at most 1.5 |
+| output 1, 10 and 100 ms after the search | 5 seeds a corner, noiseless transient. The noise that S_p and S_m hold as they open is not included and fails the limit. | 0.055 | 0.61 | 0.98 | mV | at most 1.5 |
 | input offset left by the best code | 8 seeds a corner | 0.014 | | 0.40 | mV | at most 1.0 |
 | input offset before trim | code 16, 5 seeds a corner | 0.014 | 0.70 | 0.77 | mV | reported |
 | gain after the channel's own search | logic in d_cosim | 39.91 | 39.96 | 39.97 | dB | 39 to 40.5 |
@@ -127,7 +127,7 @@ The OTA was planned around thin-oxide devices. At 1.2 V and with teraohm input n
 
 **Reading the code.** `code[4:0]` is final after `done` rises and stays until the next reset. Its step is about 0.8 mV at the input at typical, and a larger code moves out down. The search ends within half a step of zero offset plus the latch's resolution, because one extra DAC unit moves every decision by half a step while run is low.
 
-**Output DC.** The DC error in the table is read at the operating point of normal mode with the code that the search chose, which is the level that a DC-coupled next stage sees. It is the search's residual (read in the settle state, where out - vcm is the OTA's offset at that code) plus what the currents into xp and xm do through the pseudo-resistors. Right after the search the switches' charge adds to it and relaxes with the pseudo-resistors' time constants, so the output 1, 10 and 100 ms into normal mode has a row of its own.
+**Output DC.** The DC error in the table is read at the operating point of normal mode with the code that the search chose, which is the level that a DC-coupled next stage sees. It is the search's residual (read in the settle state, where out - vcm is the OTA's offset at that code) plus what the currents into xp and xm do through the pseudo-resistors. Right after the search the switches' charge adds to it and relaxes with the pseudo-resistors' time constants, so the output 1, 10 and 100 ms into normal mode has a row of its own. That row comes from a noiseless transient. As S_p and S_m open, xp and xm also keep the noise that they held (the kT/C of each node, and on xm the OTA's own noise). It reaches out through the gain as a random offset that fails the 1.5 mV at one sigma and relaxes with the same time constants. The DC error row, read by operating point, does not include it.
 
 **Electrode steps.** A 20 mV differential step on the electrodes drives out to the rail. It comes back with R Cf of the feedback pseudo-resistor (0.45 s at fast to 1.0 s at slow), and a tail of about (1 - R_f/R_in) times the step on xp decays with the much slower xp pole, so a mismatch between the two pseudo-resistors shows as a slow millivolt offset after the step.
 
