@@ -280,4 +280,4 @@ CI through ``signoff run``. A recorded run is a make target whose last result is
        noiseless transients.
      - Misstates dc_after_search
      - The documents state that this noise fails those rows' 1.5 mV.
-     - None run.
+     - None run; pending row ``after_search_noise``.

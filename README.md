@@ -174,6 +174,7 @@ Every row of the specification is built and has a bench, and every binding row i
 - `feedback:lvs:feedback`, a 'tool:' row: signoff's LVS cannot read the kit's isolbox in a schematic, so the drawn feedback block is compared by signoff's pex check and by netgen (`make feedback-lvs`), and `signoff/feedback.toml` ends in SIGNOFF OPEN.
 - `feedback_plate_order`: the bottom plates of the Cin and Cf units sit on xp and xm, because the kit model's series resistor at the top plate left the normal-mode operating point unsolved (`doc/failures/feedback-layout-plate-order.md`).
 - `noise_budget`: the noise row (5 uVrms) is met, but the architecture's budget of 4.0 uVrms is not at fast (4.34 uVrms), since above the holds' corner xm sees the first element's noise current alone (`doc/failures/tap-drive-mismatch.md`).
+- `after_search_noise`: the rows for out - vcm 1, 10 and 100 ms after the search read noiseless transients, and the noise that S_p and S_m hold as they open fails their 1.5 mV (Results, the paragraph that begins "Right after the search"). No bench reads it.
 - `chain_match`: the two pseudo-resistors are 2.3 % apart at fast without mismatch, against the architecture's 2 %, and no restore cycle is built. The recovery row is met.
 
 The kit's KLayout deck misses some wide-metal spacing errors (`kit_deck_wide_metal`, a 'tool:' row), and the project's own rule script stands in for it. The notes in `doc/failures/` record what was tried.
